@@ -72,10 +72,13 @@ let ls_off_delay_ns = (ls_off_gate - ls_command_off) * 1e9
 let dead_hs_to_ls_ns = (ls_on_gate - hs_off_gate) * 1e9
 let dead_ls_to_hs_ns = (hs_on_gate - ls_off_gate) * 1e9
 
-* LX1 excursions outside the rails
+* LX1 excursions outside the rails, after the HS turn-off and in the dead time before the HS turn-on
 let edge_end = hs_command_off + 10e-9
 meas tran lx1_low min v(LX1) from=$&hs_command_off to=$&edge_end
 let lx1_below_vss_v = -lx1_low
+let on_edge_end = hs_command_on + 10e-9
+meas tran lx1_low_before_hs min v(LX1) from=$&hs_command_on to=$&on_edge_end
+let lx1_below_vss_before_hs_v = -lx1_low_before_hs
 
 * charge and loss over one whole period
 meas tran period_start when v(hson)=$&half rise=3
@@ -97,6 +100,7 @@ echo "ls_off_delay_ns = $&ls_off_delay_ns"
 echo "dead_hs_to_ls_ns = $&dead_hs_to_ls_ns"
 echo "dead_ls_to_hs_ns = $&dead_ls_to_hs_ns"
 echo "lx1_below_vss_v = $&lx1_below_vss_v"
+echo "lx1_below_vss_before_hs_v = $&lx1_below_vss_before_hs_v"
 echo "hs_gate_charge_pc = $&hs_gate_charge_pc"
 echo "ls_gate_charge_pc = $&ls_gate_charge_pc"
 echo "stage_loss_mw = $&stage_loss_mw"
