@@ -36,7 +36,7 @@ cout2 c2 0 {cout}
 * osdi devices of ngspice start each shorter retry from the failed iterate.
 .options chgtol=1e-15
 
-* breakpoints every 0.5 ns from 9 to 21 ns after each rising clock edge, through the end of the ground
+* breakpoints every 0.5 ns from 8.5 to 15 ns after each rising clock edge, through the end of the ground
 * phase at every corner. they carry no signal and only hold the step short where the handovers start.
-vsteps steps 0 pwl(0 0 {clock_delay} 0 {clock_delay+9n} 0 {clock_delay+9.5n} 0 {clock_delay+10n} 0 {clock_delay+10.5n} 0 {clock_delay+11n} 0 {clock_delay+11.5n} 0 {clock_delay+12n} 0 {clock_delay+12.5n} 0 {clock_delay+13n} 0 {clock_delay+13.5n} 0 {clock_delay+14n} 0 {clock_delay+14.5n} 0 {clock_delay+15n} 0 {clock_delay+15.5n} 0 {clock_delay+16n} 0 {clock_delay+16.5n} 0 {clock_delay+17n} 0 {clock_delay+17.5n} 0 {clock_delay+18n} 0 {clock_delay+18.5n} 0 {clock_delay+19n} 0 {clock_delay+19.5n} 0 {clock_delay+20n} 0 {clock_delay+20.5n} 0 {clock_delay+21n} 0 {clock_delay+125n} 0) r={clock_delay}
+vsteps steps 0 pwl(0 0 {clock_delay} 0 {clock_delay+8.5n} 0 {clock_delay+9n} 0 {clock_delay+9.5n} 0 {clock_delay+10n} 0 {clock_delay+10.5n} 0 {clock_delay+11n} 0 {clock_delay+11.5n} 0 {clock_delay+12n} 0 {clock_delay+12.5n} 0 {clock_delay+13n} 0 {clock_delay+13.5n} 0 {clock_delay+14n} 0 {clock_delay+14.5n} 0 {clock_delay+15n} 0 {clock_delay+125n} 0) r={clock_delay}
 rsteps steps 0 1meg

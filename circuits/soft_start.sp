@@ -15,7 +15,9 @@ XMclear SS en_n VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; long channel, about 10 pa 
 XMtrack SS prebias VO2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; no drain-source voltage once ss settles
 
 * filter
-XRfilter VREF SS VSS rhigh w=0.5u l=3100u b=0 ; 10 mohm
-XCfilter SS VSS cap_cmim w=58u l=58u ; 5 pf
+* 3 mohm, because the gate current of both comparators' input pairs, about 0.2 na each at 125 c, flows
+* through it. 10 mohm moved ss by 1.36 mv at fast and 3.6 v.
+XRfilter VREF SS VSS rhigh w=0.5u l=1103u b=0
+XCfilter SS VSS cap_cmim w=105.4u l=105.4u ; 16.7 pf, 50 us with the resistor
 
 .ends

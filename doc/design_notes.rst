@@ -29,6 +29,7 @@ Zero-current detector, soft start and calibration logic
 - **ZCD offset of about +30 mV.** Mirroring the load from the IB diode left the two branches at different drain voltages. The pair is now symmetric, with its own matched PMOS load on the reference side.
 - **ZCD false trip at fast after blanking.** With LX1 at -3 mV, ZC rose as BLANK fell, because the gain stage ran at half the reference current density and the gate node recharged slowly after LX1 fell. The densities were matched and the reference branch doubled to 20 uA.
 - **Soft-start clear switch too weak.** At W = 0.5 um it held SS 1.2 mV above VSS with EN low. It is now 1 um wide.
+- **SS pulled down by gate current.** The soft-start bench, with both comparators' input switches and input devices as its load, left SS 1.36 mV below VREF at fast, 3.6 V, nearly all of it the gate tunnelling current of the two lv input devices (0.22 nA each at 125 C) through the 10 Mohm filter. The filter is now 3 Mohm with 16.7 pF, which keeps 50 us and leaves 0.49 mV (0.81 mV with the resistors and capacitors at their slow corner, ff and 125 C).
 - **Icarus $isunknown on a concatenation.** It returned 1 for known values, so the testbench compares a reduction XOR with 1'bx.
 
 Phase sequencer and converter bench
@@ -131,4 +132,6 @@ Converter, second cut
 - **CPU time of a converter run.** With the settings above the typical 3.3 V run finished its 200 periods in 3,828 s of one core (139,903 time points, 605,871 iterations, about 700 points a period), and after the comparator change in 4,957 s (176,390 points) on a fully loaded machine, so four to five times the 15 minutes that a converter run may take. A time point costs about 27 ms, 4.3 iterations of roughly 600 PSP devices at about 10 us each, and the static devices cost as much as the switching ones because ngspice's OSDI load has no bypass. The slow 3.0 V run took 7,660 s to reach 18.47 us. The short starts were cut from 24 to 12 periods to fit CI, and take 250 to 400 s each at typical and fast. The budget stays open (``signoff/pending``, ``converter_cpu``), and CI stops each 200-period run after 2 minutes, which the sign-off's patience factor of 3 makes 6, so that the rest of the sign-off fits its time.
 - **Operating point at the slow corner.** At ss, -40 C and 3.0 V the operating point of the converter fails in gmin and source stepping, with or without initial conditions, a nodeset of the input-stage latches, more iterations, a larger gmin or a 1e11 ohm shunt on every node. It converges without the input stage or without both output switches, and with a 1e9 ohm shunt, which would pull the soft-start node 1% low. ngspice then falls back to its transient operating point, which drops every .ic, so the short starts began from empty rails (park at slow: 100% rail error). The park and inrush benches now preset the rails and the soft-start node from sources behind switches that open at 5 ns, which holds in either kind of operating point. Whether the transient fallback itself converges changed with the order in which Magic had written the extracted switch's capacitors, which differed from one `make core` to the next, so the extraction now sorts them by their nets. The short starts that still fail at the slow corner are listed in ``signoff/pending``.
 - **Duty ceiling at the slow corner.** In the 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. The fix is not built. It needs a ground phase nearer its 8 ns minimum at the slow corner, or HS allowed on into the clock-low half for a rail that is still hungry, with the valley limit kept.
+- **Input-stage stress at 3.6 V.** The input_stage bench's stress figure is set by HS drain-source in the two dead times, where LX1 fell to -0.37 to -0.96 V before LS conducted, and at 3.6 V also by every LS conduction, in which LX1 sits at -I R_LS and leaves HS drain-source and LS gate-drain at 3.62 V. Two attempts shortened the dead times, first by taking each enable from the pull-down edge of its latch with 2.5 times wider sensing pairs, then with about 25 fF on each latch node and a hold and a keeper in the LS enable. They met 3.0 V at every corner (3.14 to 3.50 V) but left 3.67 to 3.73 V at 3.6 V, and LS then overlapped the end of the LX1 fall at 3.6 V, which cost 2.6 mW in the stage bench and about 1 mW at typical 3.3 V. They were not taken into the product. A single hv device from VIN to LX1 cannot meet the row at 3.6 V, which needs a driver rail below VIN and a cascoded HS.
+- **Gate-source minimum read on the turn-on edge.** The converter run gave 2.365 V at fast, 3.0 V against 2.581 V from the boot bench. The converter measurement started each conduction at the first sample where the gate had reached 90% of BST - LX2, which at 2.62 V of CB is 2.36 V by construction, while the boot bench starts 3 ns after that point. Both now judge from 3 ns after the gate reaches 90%, and the same waveform gives 2.591 V.
 - **Inrush run stopped at a handover.** After the comparator change of this issue the inrush run at typical 3.3 V stopped at 0.964 us with "timestep too small", 6.6 ns after a turn-2 handover from S1 to S2 that carried 0.177 A, while the floating drivers were switching. It is the same failure as the ground-phase ends, on the first steps of a switching cascade that no source schedules.

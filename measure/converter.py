@@ -92,14 +92,15 @@ def vgs_extremes(time, switches, threshold, skip, start):
     """Lowest gate-source voltage through every conduction, and highest after start, over all switches.
 
     switches is a list of (on, gate, drain, source, boost) arrays, drain being LX2 and boost the
-    switch's BST node. Each conduction is judged from the moment its driver has settled, at least
-    skip after the command, so the turn-on edge is left out but a gate that never settles is not.
+    switch's BST node. Each conduction is judged from skip after its driver has settled, as the boot
+    bench judges it, so the turn-on edge is left out. A gate that never settles is judged from skip
+    after the command.
     """
     lowest, highest, counted = np.inf, -np.inf, 0
     for on, gate, drain, source, boost in switches:
         vgs = gate_source(gate, drain, source)
-        for begin, end in conduction_windows(time, on, threshold, skip, start):
-            begin = settled(time, gate, drain, boost, begin, end)
+        for command, end in conduction_windows(time, on, threshold, 0, start):
+            begin = settled(time, gate, drain, boost, command, end) + skip
             mask = (time >= begin) & (time <= end)
             if np.any(mask):
                 lowest = min(lowest, float(np.min(vgs[mask])))

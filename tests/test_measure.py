@@ -121,6 +121,17 @@ def test_vgs_extremes_waits_for_a_slow_driver_but_not_for_one_that_never_settles
     assert lowest == pytest.approx(1.5, abs=0.01)
 
 
+def test_vgs_extremes_judges_from_the_skip_after_the_gate_settles():
+    time = np.linspace(0, 400 * NS, 40001)
+    drain = np.zeros_like(time)
+    on = ((time >= 50 * NS) & (time < 150 * NS)).astype(float)
+    rising = 3.0 * (1 - np.exp(-(time - 50 * NS) / NS))
+    gate = np.where(on > 0, rising, 0.0)
+    boost = np.full_like(time, 3.0)
+    lowest, _ = converter.vgs_extremes(time, [(on, gate, drain, drain, boost)], 0.5, 3 * NS, 0)
+    assert lowest == pytest.approx(3.0 * (1 - np.exp(-(np.log(10) + 3))), abs=2e-3)
+
+
 def test_vgs_extremes_needs_a_conduction():
     time = np.linspace(0, 100 * NS, 101)
     zero = np.zeros_like(time)
