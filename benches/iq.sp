@@ -31,8 +31,6 @@ xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 
 .save v(ready) v(vin) v(vddl) v(xdut.xreg.hs_on) i(vmin) i(vmdl)
 .ic v(xdut.xreg.bst1)={vdd} v(xdut.xreg.bst2)={vdd}
-* the input-level detector above its trip as the first guess, as in the short starts
-.nodeset v(xdut.xreg.xbias.uv)=0 v(xdut.xreg.xbias.z)={vdd}
 .tran 1n 6u
 
 .control

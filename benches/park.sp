@@ -43,8 +43,6 @@ xreg vin 0 vddl lx1 lx2 vo1 vo2 vref clk vddl run 0 vddl 0 0 0 0 vddl 0 0 0 0 bi
 
 .save v(vo1) v(vo2) v(lx1) v(lx2) v(run) v(vddl) i(lind) v(xreg.hs_on) v(xreg.s1_on) v(xreg.s2_on) v(h1) v(h2)
 .ic v(xreg.bst1)={vdd} v(xreg.bst2)={vdd}
-* the input-level detector above its trip as the first guess, without which the operating point fails at ss, -40 c, 3.6 v
-.nodeset v(xreg.xbias.uv)=0 v(xreg.xbias.z)={vdd}
 .tran 1n 1.52u
 
 .control

@@ -41,8 +41,6 @@ xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 .save v(xdut.run) v(xdut.xreg.s1_on) v(xdut.xreg.s2_on) v(xdut.xreg.mg_on) v(xdut.xreg.hs_on) v(xdut.xreg.g1) v(xdut.xreg.g2)
 .save v(xdut.xreg.bst1) v(xdut.xreg.bst2) v(xdut.h1) v(xdut.h2) v(xdut.xreg.ss) v(xdut.xreg.zc) v(xdut.xreg.vl) v(xdut.cal)
 .ic v(xdut.xreg.bst1)={vdd} v(xdut.xreg.bst2)={vdd}
-* the input-level detector above its trip as the first guess, as in the short starts
-.nodeset v(xdut.xreg.xbias.uv)=0 v(xdut.xreg.xbias.z)={vdd}
 .tran 1n 25u
 
 .control

@@ -105,7 +105,7 @@ Comparator, second cut
 - **Trim step that moved with temperature.** The lv DAC units run in weak inversion, where their drain-induced threshold shift moved the step by about 8 % between -40 and 125 C. Every DAC unit is now one 1 um by 8 um hv finger, so the bits, the mirror diode and the extra units share one current density.
 - **Offset drift of the loads.** With the code found at one end of the temperature range, the offset at the other end reached 2.68 mV at slow (trim_drift, sample 5). The diode and cross-pair loads were enlarged to 1.5 um by 1.5 um, and the worst figure over 15 samples is now 1.27 mV (trim_drift at typical, slow and fast).
 - **A whole step left by the search.** A binary search ends on one side of the two levels that bracket the offset. During CAL half a step is added on the reference side, so each trial tests the midpoint between its code and the one below, and the trim bench leaves at most 1.18 mV over 60 samples.
-- **BIAS_OK long before the input is up.** The slow-ramp case of the start-up bench showed BIAS_OK rising 530 to 573 us before VIN reached 2.9 V at every corner, at about 1 V of input, because its timer charged from the bias reference and did not look at VIN. Calibration started then would trim comparators that cannot work. The comparators keep their thresholds and hysteresis from 2.0 V (slow) to 2.55 V (fast), and the bias currents come within 10% of their final values from 2.23 to 2.64 V (comparator bench at reduced input, start-up ramp). An input-level detector now holds the timer empty until VIN is near 2.8 V: a divider of VIN against a bandgap pair of eight separate npn13G2 pairs (Nx 1 against 8), with 0.1 V of hysteresis and a 0.3 us filter. BIAS_OK rises at 2.788 to 2.848 V on the ramp and falls at about 2.69 V (start-up bench, every corner, and 2.800 and 2.841 V at ss and 125 C and at ff and -40 C). One pair gave a 55 mV sigma trip under mismatch, because the kit draws one area error an instance, and eight pairs give 33 mV (12 seeds at typical, 2.744 to 2.873 V). With the model's self-heating on, or with Q2's collector straight on its mirror, runs stopped with timestep too small at the trip, so the thermal nodes are tied to VSS and both collectors sit behind cascodes from 3/4 of VIN.
+- **BIAS_OK long before the input is up.** The slow-ramp case of the start-up bench shows BIAS_OK rising 530 to 573 us before VIN reaches 2.9 V at every corner, at about 1 V of input, because its timer charges from the bias reference and does not look at VIN. Calibration started then would trim comparators that cannot work. The settling row is met, since it judges the bias currents only. An input-level condition on BIAS_OK is not built, and the case stands in ``signoff/pending``.
 - **Comparator current over its budget.** The larger tail (15 uA, above the largest DAC imbalance) and the DAC current, which flows through the pair, bring one comparator to 53.6 uA at typical against the 50 uA of the budget (comparator bench). The quiescent row of the whole controller holds, and the comparator row stays open.
 
 Drawn switch
