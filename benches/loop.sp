@@ -27,7 +27,7 @@ vmid fb x dc 0 ac 0
 imid 0 fb dc 0 ac 0
 
 * loads of the comparator: its tail on nb and its 191 dac units on nd, drains near the source nodes
-xtail t nb 0 0 sg13_lv_nmos w=4u l=2u ng=2
+xtail t nb 0 0 sg13_lv_nmos w=6u l=2u ng=3
 vt t 0 0.5
 xunits k nd 0 0 sg13_hv_nmos w=191u l=8u ng=191
 vk k 0 0.55

@@ -32,7 +32,7 @@ XSN1 G2 CAL INN VDDL sg13_lv_pmos w=1u l=0.13u
 XSN2 G2 CALB VREF VDDL sg13_lv_pmos w=1u l=0.13u
 
 * degenerated input pair
-XTAIL T NB VSS VSS sg13_lv_nmos w=4u l=2u ng=2 ; 10 ua, a floor under the dac current that the pair also carries
+XTAIL T NB VSS VSS sg13_lv_nmos w=6u l=2u ng=3 ; 15 ua, above the largest dac imbalance
 XRS1 S1 T VSS rhigh w=1u l=2u ; same material as rref, so the trim step is a resistor ratio
 XRS2 S2 T VSS rhigh w=1u l=2u
 XM1 D1 G1 S1 VSS sg13_lv_nmos w=10u l=1u
@@ -45,12 +45,11 @@ XQ1 A1 A2 VIN VIN sg13_hv_pmos w=1.125u l=1.5u ; cross pair at 0.75 of the diode
 XQ2 A2 A1 VIN VIN sg13_hv_pmos w=1.125u l=1.5u
 
 * current comparison and shift to vddl
-XP4 E A2 VIN VIN sg13_hv_pmos w=0.5u l=1.5u ; a third of the diodes, enough once b is clamped
+XP4 E A2 VIN VIN sg13_hv_pmos w=1u l=1.5u
 XN4 E E VSS VSS sg13_hv_nmos w=3u l=1u ; wide, so e sits near the trip level of b
-XP3 B A1 VIN VIN sg13_hv_pmos w=0.5u l=1.5u
+XP3 B A1 VIN VIN sg13_hv_pmos w=1u l=1.5u
 XN3 B E VSS VSS sg13_hv_nmos w=3u l=1u
 XNX D B VSS VSS sg13_hv_nmos w=0.5u l=1u
-XCL VSS VSS B VIN sg13_hv_pmos w=0.5u l=1u ; holds b at 1.6 to 1.9 v rather than vin, so it reaches the trip level of nx sooner
 XPU D VSS VDDL VDDL sg13_lv_pmos w=0.3u l=8u ; about 1.3 ua, well below the pull-down
 XOUT OUT D VDDL VSS sg13g2_inv_1
 
