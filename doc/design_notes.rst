@@ -19,6 +19,8 @@ Comparator, bias and divider
 - **Delay of 20 and 28 ns.** The mirror load swung the first-stage output by about 1.3 V. Diode loads with a cross pair at 0.75 of the diodes bring it to 9 and 14 ns at 5 mV overdrive.
 - **Code-dependent offset from a fixed-threshold second stage.** The trip did not fall at equal first-stage outputs (step 2.9 mV, offset -15 mV at 125 C). Each side's current is now compared at a rail-to-rail node.
 - **Weak logic high.** OUT reached only 1.08 V at VDDL 1.2 V. The pull-up was weakened and the pull-down strengthened.
+- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA. The tail went from 15 to 10 uA, just above the largest DAC current that the pair carries (about 9.5 uA at code 0), and the output mirrors XP3 and XP4 from two thirds to a third of the diode loads. B then slewed about 2.3 V on a few microamps, which set most of the delay, so an hv PMOS to VSS now clamps it near 1.6 to 1.9 V and takes the spare current of XP3. With these changes the comparator drew 45.1 uA at typical, its delay was at most 16.2 ns (slow, 3.6 V), its trimmed offset at most 1.19 mV and its drift at most 1.18 mV (comparator, trim and trim_drift benches). In the converter benches, though, the iq run at typical 3.3 V stopped with timestep too small at 4.11 us (it finished, at 0.377 mA, with the clock moved by 0.05 and 0.10 ns), and the operating point of both inrush runs at the slow corner failed. The change is therefore kept out of the product until those stops are traced, and the row stands open.
+- **Comparator bench stopped when both comparators tripped together.** At the slow corner the comparator bench stopped with timestep too small at 1.69 us, where both comparators trip at the same instant, with the 15 uA tail at 3.6 V and with an intermediate 10 uA tail at 3.0 V. It ran with either comparator removed, with trap integration or with rail 1's ramp moved by 50 ns. The comparator of the product stops there at slow, 3.6 V, a supply at which the comparator_delay row is not run, since that row runs each corner at its own supply.
 - **Bias spread.** A beta multiplier with rhigh gave 2.4 to 14.4 uA over the corners. rppd gives 3.7 to 7.2 uA.
 - **BIAS_OK before VIN reached 2.9 V at fast.** The timer current was halved.
 
@@ -105,7 +107,7 @@ Comparator, second cut
 - **Trim step that moved with temperature.** The lv DAC units run in weak inversion, where their drain-induced threshold shift moved the step by about 8 % between -40 and 125 C. Every DAC unit is now one 1 um by 8 um hv finger, so the bits, the mirror diode and the extra units share one current density.
 - **Offset drift of the loads.** With the code found at one end of the temperature range, the offset at the other end reached 2.68 mV at slow (trim_drift, sample 5). The diode and cross-pair loads were enlarged to 1.5 um by 1.5 um, and the worst figure over 15 samples is now 1.27 mV (trim_drift at typical, slow and fast).
 - **A whole step left by the search.** A binary search ends on one side of the two levels that bracket the offset. During CAL half a step is added on the reference side, so each trial tests the midpoint between its code and the one below, and the trim bench leaves at most 1.18 mV over 60 samples.
-- **BIAS_OK long before the input is up.** The slow-ramp case of the start-up bench shows BIAS_OK rising 530 to 573 us before VIN reaches 2.9 V at every corner, at about 1 V of input, because its timer charges from the bias reference and does not look at VIN. Calibration started then would trim comparators that cannot work. The settling row is met, since it judges the bias currents only. An input-level condition on BIAS_OK is not built, and the case stands in ``signoff/pending``.
+- **BIAS_OK long before the input is up.** The slow-ramp case of the start-up bench shows BIAS_OK rising 530 to 573 us before VIN reaches 2.9 V at every corner, at about 1 V of input, because its timer charges from the bias reference and does not look at VIN. Calibration started then would trim comparators that cannot work. The settling row is met, since it judges the bias currents only. The comparators keep their thresholds and hysteresis from 2.0 V (slow) to 2.55 V (fast), and the bias currents come within 10% of their final values from 2.23 to 2.64 V (comparator bench at a reduced input, start-up ramp). An input-level detector was built, a divider of VIN against a bandgap pair of eight separate npn13G2 pairs (Nx 1 against 8) that held the timer empty below about 2.8 V, with 0.1 V of hysteresis. On its own bench BIAS_OK rose at 2.788 to 2.848 V at every corner and fell at about 2.69 V, with a 33 mV sigma under mismatch. With it the operating point of the short starts at the slow corner also failed in ngspice's transient fallback (park at 3.6 V, inrush at 3.6 V, and park at 3.0 V once a nodeset of the detector was added), where it had converged before, so it was taken out again. The case stands in ``signoff/pending``.
 - **Comparator current over its budget.** The larger tail (15 uA, above the largest DAC imbalance) and the DAC current, which flows through the pair, bring one comparator to 53.6 uA at typical against the 50 uA of the budget (comparator bench). The quiescent row of the whole controller holds, and the comparator row stays open.
 
 Drawn switch
@@ -131,7 +133,7 @@ Converter, second cut
 - **ZC tripped by the LX1 edge.** With the first, shorter blanking after HS, ZC fired while LX1 was still settling after LS took over and parked periods that still carried positive current. The blanking delay is now an rppd RC of 225 um, which ends 8.7 to 13.4 ns after HS turns off over the corners (sequencer bench, blank_after_hs_ns).
 - **CPU time of a converter run.** With the settings above the typical 3.3 V run finished its 200 periods in 3,828 s of one core (139,903 time points, 605,871 iterations, about 700 points a period), and after the comparator change in 4,957 s (176,390 points) on a fully loaded machine, so four to five times the 15 minutes that a converter run may take. A time point costs about 27 ms, 4.3 iterations of roughly 600 PSP devices at about 10 us each, and the static devices cost as much as the switching ones because ngspice's OSDI load has no bypass. The slow 3.0 V run took 7,660 s to reach 18.47 us. The short starts were cut from 24 to 12 periods to fit CI, and take 250 to 400 s each at typical and fast. The budget stays open (``signoff/pending``, ``converter_cpu``), and CI stops each 200-period run after 2 minutes, which the sign-off's patience factor of 3 makes 6, so that the rest of the sign-off fits its time.
 - **Operating point at the slow corner.** At ss, -40 C and 3.0 V the operating point of the converter fails in gmin and source stepping, with or without initial conditions, a nodeset of the input-stage latches, more iterations, a larger gmin or a 1e11 ohm shunt on every node. It converges without the input stage or without both output switches, and with a 1e9 ohm shunt, which would pull the soft-start node 1% low. ngspice then falls back to its transient operating point, which drops every .ic, so the short starts began from empty rails (park at slow: 100% rail error). The park and inrush benches now preset the rails and the soft-start node from sources behind switches that open at 5 ns, which holds in either kind of operating point. Whether the transient fallback itself converges changed with the order in which Magic had written the extracted switch's capacitors, which differed from one `make core` to the next, so the extraction now sorts them by their nets. The short starts that still fail at the slow corner are listed in ``signoff/pending``.
-- **Duty ceiling at the slow corner.** In the 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. The fix is not built. It needs a ground phase nearer its 8 ns minimum at the slow corner, or HS allowed on into the clock-low half for a rail that is still hungry, with the valley limit kept.
+- **Duty ceiling at the slow corner.** In the 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. Most of G was the RC of the timer (80 kohm rppd and 0.2 pF), which reached the inverter threshold in 9.8 ns at fast and 15.0 ns at slow, since the kit's slow corner puts the larger R and C together with -40 C. The timer is now silicided poly (11.4 kohm) with 1 pF, because its +3100 ppm/K makes R smaller in the cold and larger in the heat and cancels that spread, so the RC part takes 8.6 to 9.7 ns and G lasts 10.0 ns (fast) to 12.9 ns (slow) on the sequencer bench. HS may then conduct for up to 39.7% of the period at slow. At the crossings G is 9.5 ns (ss, -40 C, bcs), 14.5 ns (ff, 125 C, wcs) and 16.8 ns (ss, 125 C).
 - **Input-stage stress at 3.6 V.** The input_stage bench's stress figure is set by HS drain-source in the two dead times, where LX1 fell to -0.37 to -0.96 V before LS conducted, and at 3.6 V also by every LS conduction, in which LX1 sits at -I R_LS and leaves HS drain-source and LS gate-drain at 3.62 V. Two attempts shortened the dead times, first by taking each enable from the pull-down edge of its latch with 2.5 times wider sensing pairs, then with about 25 fF on each latch node and a hold and a keeper in the LS enable. They met 3.0 V at every corner (3.14 to 3.50 V) but left 3.67 to 3.73 V at 3.6 V, and LS then overlapped the end of the LX1 fall at 3.6 V, which cost 2.6 mW in the stage bench and about 1 mW at typical 3.3 V. They were not taken into the product. A single hv device from VIN to LX1 cannot meet the row at 3.6 V, which needs a driver rail below VIN and a cascoded HS.
 - **Gate-source minimum read on the turn-on edge.** The converter run gave 2.365 V at fast, 3.0 V against 2.581 V from the boot bench. The converter measurement started each conduction at the first sample where the gate had reached 90% of BST - LX2, which at 2.62 V of CB is 2.36 V by construction, while the boot bench starts 3 ns after that point. Both now judge from 3 ns after the gate reaches 90%, and the same waveform gives 2.591 V.
 - **Inrush run stopped at a handover.** After the comparator change of this issue the inrush run at typical 3.3 V stopped at 0.964 us with "timestep too small", 6.6 ns after a turn-2 handover from S1 to S2 that carried 0.177 A, while the floating drivers were switching. It is the same failure as the ground-phase ends, on the first steps of a switching cascade that no source schedules.

@@ -120,7 +120,7 @@ Review of the first cut
      - The converter runs stop with "timestep too small" at the end of G, with the recharge PMOS's n-well on BST forward-biased at every recharge.
      - high
      - The n-well is its own node, switched to the higher of VIN and BST by two 20 um PMOS, the VIN side gated from the recharge gate. The stops were traced to a Newton attempt that fails across an edge no source schedules, after which ngspice restarts the OSDI devices from the failed iterate and never recovers (Design notes, Converter, second cut). The converter decks set chgtol to 1e-15 C, a 1 ns maximum step and breakpoints every 0.5 ns through the end of G.
-     - Partly met. The 200-period runs at typical 3.3 V and fast 3.6 V finished (make tran), and the slow 3.0 V run stopped at 18.47 us. The 24-period inrush run at typical 3.3 V stopped at 0.964 us, at a handover from S1 to S2 carrying 0.18 A, and 4 runs with the clock moved by 0.05 to 0.2 ns did not. The 12-period inrush runs stop at the slow corner (``converter_timestep`` and ``slow_operating_point`` in ``signoff/pending``).
+     - Partly met. The 200-period runs at typical 3.0, 3.3 and 3.6 V and fast 3.0 and 3.6 V finished (make tran), and the slow 3.0 V run with the previous ground-phase timer stopped at 18.47 us. The 24-period inrush run at typical 3.3 V stopped at 0.964 us, at a handover from S1 to S2 carrying 0.18 A, and 4 runs with the clock moved by 0.05 to 0.2 ns did not. With the silicided-poly ground-phase timer both 12-period inrush runs at the slow corner finished once, and after the comparator change their operating point failed (``converter_timestep`` and ``slow_operating_point`` in ``signoff/pending``).
    * - R13
      - The law circulated current through MG and LS while no rail was hungry.
      - high
@@ -140,7 +140,7 @@ Review of the first cut
      - hv devices of the floating driver saw up to 5.5 V.
      - high
      - Pull-downs cascoded by hv NMOS with gates at VIN, latch nodes clamped above LX2 by PMOS gated from LX2, long latch NMOS, and a precharge pair on the released stack.
-     - boot bench (stress_max_v, row boot_stress) and input-stage bench (row input_stage_stress). Both rows stand open: every hv NMOS of the floating domain has its body on VSS, so the body pairs reach 5.1 to 6.1 V; without them the figure is 3.2 to 3.55 V at 3.0 V and 3.8 V at 3.6 V.
+     - boot bench (stress_max_v, row boot_stress) and input-stage bench (row input_stage_stress). Both rows stand open. Every hv NMOS of the floating domain has its body on VSS, so the body pairs reach 5.1 to 6.1 V, and without them the figure is 3.2 to 3.55 V at 3.0 V and 3.8 V at 3.6 V. In the input stage every LS conduction puts VIN + I R_LS across HS, 3.62 V at 3.6 V, and two attempts at shorter dead times met 3.0 V but not 3.6 V (Design notes, Converter, second cut).
    * - R17
      - The trim search could leave a whole step.
      - medium
@@ -150,16 +150,16 @@ Review of the first cut
      - No stability shown for the reference loop of the trim DAC.
      - medium
      - A loop-gain bench of that loop, opened at the amplifier input with voltage and current injection.
-     - Built. loop bench at every corner and at the crossed corners (row reference_loop_stability, 70.8 degrees worst, slow with bcs passives).
+     - Built. loop bench at every corner and at the crossed corners (row reference_loop_stability, 65.1 degrees worst, slow 3.6 V).
    * - R19
      - The start-up bench could not fail on a slow supply.
      - medium
      - A 1 ms ramp and a 10 ns step of the input, each judged.
-     - Built. startup bench at every corner (row bias_startup).
+     - Built. startup bench at every corner (row bias_startup). On the ramp BIAS_OK rises at about 1 V of input, which stays open (``bias_ok_early``).
    * - R20
      - Seven converter runs did not fit CI.
      - medium
-     - Default reltol, a 1 ns maximum step, fewer devices in the calibration outputs (inverters for buffers). Not met: a 200-period converter run takes an hour or more of one core, and CI stops it after 2 minutes so that the rest of the sign-off fits (Design notes, Converter, second cut; ``converter_cpu`` in ``signoff/pending``).
+     - Default reltol, a 1 ns maximum step, fewer devices in the calibration outputs (inverters for buffers). Fewer forced breakpoints (every 0.5 ns from 8.5 to 15 ns of each period) cut the time points by 5%. Not met: a 200-period converter run takes about 85 minutes of one core, and CI stops it after 1 minute (3 with the sign-off's patience) so that the rest of the sign-off fits (Design notes, Converter, second cut; ``converter_cpu`` in ``signoff/pending``).
      - The CPU time of every converter run, printed in its log, and the CI wall time.
    * - R21
      - The ZCD blanking glitched at each G end.
