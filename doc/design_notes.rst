@@ -19,7 +19,7 @@ Comparator, bias and divider
 - **Delay of 20 and 28 ns.** The mirror load swung the first-stage output by about 1.3 V. Diode loads with a cross pair at 0.75 of the diodes bring it to 9 and 14 ns at 5 mV overdrive.
 - **Code-dependent offset from a fixed-threshold second stage.** The trip did not fall at equal first-stage outputs (step 2.9 mV, offset -15 mV at 125 C). Each side's current is now compared at a rail-to-rail node.
 - **Weak logic high.** OUT reached only 1.08 V at VDDL 1.2 V. The pull-up was weakened and the pull-down strengthened.
-- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA. The tail went from 15 to 10 uA, just above the largest DAC current that the pair carries (about 9.5 uA at code 0), and the output mirrors XP3 and XP4 from two thirds to a third of the diode loads. B then slewed about 2.3 V on a few microamps, which set most of the delay, so an hv PMOS to VSS now clamps it near 1.6 to 1.9 V and takes the spare current of XP3. With these changes the comparator drew 45.1 uA at typical, its delay was at most 16.2 ns (slow, 3.6 V), its trimmed offset at most 1.19 mV and its drift at most 1.18 mV (comparator, trim and trim_drift benches). In the converter benches, though, the iq run at typical 3.3 V stopped with timestep too small at 4.11 us (it finished, at 0.377 mA, with the clock moved by 0.05 and 0.10 ns), and the operating point of both inrush runs at the slow corner failed. The change is therefore kept out of the product until those stops are traced, and the row stands open.
+- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA. The tail went from 15 to 10 uA, just above the largest DAC current that the pair carries (about 9.5 uA at code 0), and the output mirrors XP3 and XP4 from two thirds to a third of the diode loads. B then slewed about 2.3 V on a few microamps, which set most of the delay, so an hv PMOS to VSS now clamps it near 1.6 to 1.9 V and takes the spare current of XP3. With these changes the comparator drew 45.1 uA at typical, its delay was at most 16.2 ns (slow, 3.6 V), its trimmed offset at most 1.19 mV and its drift at most 1.18 mV (comparator, trim and trim_drift benches). In the converter benches, though, the iq run at typical 3.3 V stopped with timestep too small at 4.11 us, 89 ns into a period as ZC began to rise, the same failure as the converter runs' stops on an edge that no source schedules (it finished, at 0.377 mA, with the clock moved by 0.05 and 0.10 ns), and the operating point of both inrush runs at the slow corner failed. The change is therefore kept out of the product until those stops are traced, and the row stands open.
 - **Comparator bench stopped when both comparators tripped together.** At the slow corner the comparator bench stopped with timestep too small at 1.69 us, where both comparators trip at the same instant, with the 15 uA tail at 3.6 V and with an intermediate 10 uA tail at 3.0 V. It ran with either comparator removed, with trap integration or with rail 1's ramp moved by 50 ns. The comparator of the product stops there at slow, 3.6 V, a supply at which the comparator_delay row is not run, since that row runs each corner at its own supply.
 - **Bias spread.** A beta multiplier with rhigh gave 2.4 to 14.4 uA over the corners. rppd gives 3.7 to 7.2 uA.
 - **BIAS_OK before VIN reached 2.9 V at fast.** The timer current was halved.
@@ -59,44 +59,55 @@ Power stage, second cut
 Losses at 50/50 mA
 ------------------
 
-The breakdown below comes from the 200-period make tran runs with the extracted switch, averaged over whole clock periods of the 50/50 mA window (``measure/losses.py``). The output delivers 105 mW. Each conduction loss is the switch's drop times the inductor current while it conducts, and the rest is what the input delivers beyond the output and the listed losses, which is gate drive, switching overlap and the controller (0.400 mA at 3.3 V, 1.3 mW).
+The breakdown below comes from the 200-period make tran runs with the extracted switch, averaged over whole clock periods of the 50/50 mA window (``measure/losses.py``). The output delivers 105 mW. Each conduction loss is the switch's drop times the inductor current while it conducts, and the rest is what the input delivers beyond the output and the listed losses, which is gate drive, switching overlap and the controller (0.400 mA at 3.3 V, 1.3 mW). The typical and slow columns come from the runs with the silicided-poly ground-phase timer and the previous soft-start filter, the fast column from this commit. The remainder comes out at -0.12 mW at fast, 3.6 V and -4.16 mW at typical, 3.0 V, which cannot be, since the controller alone takes about 1.3 mW, so at least one term or the stored-energy correction is off by a few milliwatts at those conditions. That is not traced yet.
 
 .. list-table::
    :header-rows: 1
 
    * - loss (mW)
      - typical, 3.3 V, 25 C
+     - slow, 3.0 V, -40 C
      - fast, 3.6 V, 125 C
    * - HS conduction
-     - 2.28
-     - 2.31
+     - 2.09
+     - 3.19
+     - 1.98
    * - LS conduction
-     - 1.64
-     - 2.12
+     - 1.37
+     - 1.24
+     - 2.09
    * - LX1 dead time
-     - 0.03
+     - 0.02
+     - 0.39
      - 0.00
    * - S1 conduction
-     - 0.93
-     - 1.18
+     - 0.86
+     - 1.38
+     - 1.48
    * - S2 conduction
-     - 2.20
-     - 2.09
+     - 1.75
+     - 3.72
+     - 1.51
    * - MG conduction
-     - 2.75
-     - 2.31
+     - 2.22
+     - 3.91
+     - 2.18
    * - LX2 dead time
      - 0.05
      - 0.06
+     - 0.06
    * - inductor
-     - 4.99
-     - 6.04
+     - 5.42
+     - 4.59
+     - 5.42
    * - gate drive, overlap and controller
-     - 7.45
-     - 22.96
+     - 8.40
+     - 20.21
+     - -0.12
    * - efficiency
-     - 81.8 %
-     - 78.9 %
+     - 82.4 %
+     - 80.1 %
+     - 80.6 %
 
 - **Rest at the fast corner.** At ff and 125 C the part that no switch explains grows from 7.5 to 23 mW. It was not broken down further. Leakage of the large hv switches at 125 C and the larger gate charge at 3.6 V are the likely parts, and the efficiency row is judged at the typical corner only.
 - **LX2 dead-time loss counted against the wrong rail.** The first breakdown took every moment without a commanded switch as conduction into VO2, so the fading channel of MG, with LX2 below VO2, came out as a gain of 0.37 mW. Below VO2 the loss is now LX2 times the current.
@@ -133,7 +144,7 @@ Converter, second cut
 - **ZC tripped by the LX1 edge.** With the first, shorter blanking after HS, ZC fired while LX1 was still settling after LS took over and parked periods that still carried positive current. The blanking delay is now an rppd RC of 225 um, which ends 8.7 to 13.4 ns after HS turns off over the corners (sequencer bench, blank_after_hs_ns).
 - **CPU time of a converter run.** With the settings above the typical 3.3 V run finished its 200 periods in 3,828 s of one core (139,903 time points, 605,871 iterations, about 700 points a period), and after the comparator change in 4,957 s (176,390 points) on a fully loaded machine, so four to five times the 15 minutes that a converter run may take. A time point costs about 27 ms, 4.3 iterations of roughly 600 PSP devices at about 10 us each, and the static devices cost as much as the switching ones because ngspice's OSDI load has no bypass. The slow 3.0 V run took 7,660 s to reach 18.47 us. The short starts were cut from 24 to 12 periods to fit CI, and take 250 to 400 s each at typical and fast. The budget stays open (``signoff/pending``, ``converter_cpu``), and CI stops each 200-period run after 2 minutes, which the sign-off's patience factor of 3 makes 6, so that the rest of the sign-off fits its time.
 - **Operating point at the slow corner.** At ss, -40 C and 3.0 V the operating point of the converter fails in gmin and source stepping, with or without initial conditions, a nodeset of the input-stage latches, more iterations, a larger gmin or a 1e11 ohm shunt on every node. It converges without the input stage or without both output switches, and with a 1e9 ohm shunt, which would pull the soft-start node 1% low. ngspice then falls back to its transient operating point, which drops every .ic, so the short starts began from empty rails (park at slow: 100% rail error). The park and inrush benches now preset the rails and the soft-start node from sources behind switches that open at 5 ns, which holds in either kind of operating point. Whether the transient fallback itself converges changed with the order in which Magic had written the extracted switch's capacitors, which differed from one `make core` to the next, so the extraction now sorts them by their nets. The short starts that still fail at the slow corner are listed in ``signoff/pending``.
-- **Duty ceiling at the slow corner.** In the 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. Most of G was the RC of the timer (80 kohm rppd and 0.2 pF), which reached the inverter threshold in 9.8 ns at fast and 15.0 ns at slow, since the kit's slow corner puts the larger R and C together with -40 C. The timer is now silicided poly (11.4 kohm) with 1 pF, because its +3100 ppm/K makes R smaller in the cold and larger in the heat and cancels that spread, so the RC part takes 8.6 to 9.7 ns and G lasts 10.0 ns (fast) to 12.9 ns (slow) on the sequencer bench. HS may then conduct for up to 39.7% of the period at slow. At the crossings G is 9.5 ns (ss, -40 C, bcs), 14.5 ns (ff, 125 C, wcs) and 16.8 ns (ss, 125 C).
+- **Duty ceiling at the slow corner.** In the first 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. Most of G was the RC of the timer (80 kohm rppd and 0.2 pF), which reached the inverter threshold in 9.8 ns at fast and 15.0 ns at slow, since the kit's slow corner puts the larger R and C together with -40 C. The timer is now silicided poly (11.4 kohm) with 1 pF, because its +3100 ppm/K makes R smaller in the cold and larger in the heat and cancels that spread, so the RC part takes 8.6 to 9.7 ns and G lasts 10.0 ns (fast) to 12.9 ns (slow) on the sequencer bench. HS may then conduct for up to 39.7% of the period at slow. At the crossings G is 9.5 ns (ss, -40 C, bcs), 14.5 ns (ff, 125 C, wcs) and 16.8 ns (ss, 125 C). The 200-period run at slow, 3.0 V then finished with regulating = 1: HS conducted for 38.3% of the last 3 us at 50/50 mA, the inductor current averaged 120.5 mA, the rails held within 0.366% and 0.508%, and the efficiency was 80.1% (make tran, extracted switch, 11,358 s of one core).
 - **Input-stage stress at 3.6 V.** The input_stage bench's stress figure is set by HS drain-source in the two dead times, where LX1 fell to -0.37 to -0.96 V before LS conducted, and at 3.6 V also by every LS conduction, in which LX1 sits at -I R_LS and leaves HS drain-source and LS gate-drain at 3.62 V. Two attempts shortened the dead times, first by taking each enable from the pull-down edge of its latch with 2.5 times wider sensing pairs, then with about 25 fF on each latch node and a hold and a keeper in the LS enable. They met 3.0 V at every corner (3.14 to 3.50 V) but left 3.67 to 3.73 V at 3.6 V, and LS then overlapped the end of the LX1 fall at 3.6 V, which cost 2.6 mW in the stage bench and about 1 mW at typical 3.3 V. They were not taken into the product. A single hv device from VIN to LX1 cannot meet the row at 3.6 V, which needs a driver rail below VIN and a cascoded HS.
 - **Gate-source minimum read on the turn-on edge.** The converter run gave 2.365 V at fast, 3.0 V against 2.581 V from the boot bench. The converter measurement started each conduction at the first sample where the gate had reached 90% of BST - LX2, which at 2.62 V of CB is 2.36 V by construction, while the boot bench starts 3 ns after that point. Both now judge from 3 ns after the gate reaches 90%, and the same waveform gives 2.591 V.
 - **Inrush run stopped at a handover.** After the comparator change of this issue the inrush run at typical 3.3 V stopped at 0.964 us with "timestep too small", 6.6 ns after a turn-2 handover from S1 to S2 that carried 0.177 A, while the floating drivers were switching. It is the same failure as the ground-phase ends, on the first steps of a switching cascade that no source schedules.

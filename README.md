@@ -21,17 +21,17 @@ The calibration sequencer waits for BIAS_OK after EN, disables the hysteresis, t
 
 ## Results
 
-Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone, limited to two cores as CI is, of the commit before the short starts went from 16 to 12 periods and the extracted capacitors were sorted (85.7 minutes, 167 CPU minutes). "sim" is `signoff sim` of the boot, iq, park and inrush benches at every condition of their rows on this commit, because those benches contain the extracted switch. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 2 minutes (see below). Rows that are not met stand in `signoff/pending`.
+Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, limited to two cores as CI is (95.3 minutes, 184.5 CPU minutes, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 18 of 38 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
 
 | figure | limit | result, worst corner | run | netlist |
 | --- | --- | --- | --- | --- |
-| regulation at 5/5, 50/5 and 50/50 mA (regulating) | 1 | 1 at typical 3.3 V; with the previous ground-phase timer 1 at typical 3.0 and 3.6 V and fast 3.0 and 3.6 V | make tran | extracted switch |
-| rail 1 accuracy | at most 2% | 0.350% (typical 3.3 V); with the previous timer at most 0.469% (typical 3.0 V) | make tran | extracted switch |
-| rail 2 accuracy | at most 2% | 0.371% (typical 3.3 V); with the previous timer at most 0.357% (typical 3.6 V) | make tran | extracted switch |
-| ripple | at most 15 mV | 5.88 mV (typical 3.3 V); with the previous timer at most 7.11 mV (typical 3.0 V) | make tran | extracted switch |
-| cross-regulation | at most 18 mV | 5.29 mV (typical 3.3 V); with the previous timer at most 4.99 mV (fast 3.6 V) | make tran | extracted switch |
-| efficiency at 50/50 mA | at least 75%, stretch 85% | 82.4% (typical 3.3 V); with the previous timer 78.9% at fast 3.6 V | make tran | extracted switch |
-| switch gate-source in the converter, judged 3 ns after the gate settles | 2.4 to 3.6 V | 2.897 to 2.977 V (typical 3.3 V); with the previous ground-phase timer 2.422 V (fast 3.6 V, a 3 ns conduction) to 3.239 V (typical 3.6 V), 2.591 V at fast 3.0 V | make tran | extracted switch |
+| regulation at 5/5, 50/5 and 50/50 mA (regulating) | 1 | 1 at typical 3.0 and 3.3 V, slow 3.0 V and fast 3.0 and 3.6 V; typical 3.6 V (1 with the previous timer) and slow 3.6 V not run | make tran | extracted switch |
+| rail 1 accuracy | at most 2% | 0.411% (typical 3.0 V) | make tran | extracted switch |
+| rail 2 accuracy | at most 2% | 0.508% (slow 3.0 V) | make tran | extracted switch |
+| ripple | at most 15 mV | 7.27 mV (fast 3.6 V) | make tran | extracted switch |
+| cross-regulation | at most 18 mV | 5.29 mV (typical 3.3 V) | make tran | extracted switch |
+| efficiency at 50/50 mA | at least 75%, stretch 85% | 82.4% (typical 3.3 V); the row is judged at typical only, and the loss remainder at typical 3.0 V and fast 3.6 V does not close (Design notes, losses) | make tran | extracted switch |
+| switch gate-source in the converter, judged 3 ns after the gate settles | 2.4 to 3.6 V | 2.590 V (fast 3.0 V) to 3.194 V (fast 3.6 V) | make tran | extracted switch |
 | bootstrapped gate-source through a 125 ns conduction | 2.4 to 3.6 V | 2.581 V (fast 3.0 V) to 3.213 V (slow 3.6 V) | sim, boot | extracted switch |
 | core_vgs_min of the drawn switch | at least 2.4 V | 2.581 V (fast 3.0 V) | sign-off of signoff/boot_switch.toml | extracted |
 | largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sim, boot | extracted switch |
@@ -41,21 +41,21 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.27 mV (fast) | sign-off, trim_drift | schematic |
 | phase margin of the trim reference loop | at least 45 degrees | 65.1 degrees (slow 3.6 V) | sign-off, loop | schematic |
 | bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.05 us (fast, step); BIAS_OK 4.7 to 11.6 us after the step | sign-off, startup | schematic |
-| controller quiescent current | at most 0.6 mA | 0.400 mA (typical 3.3 V) | sim, iq | extracted switch |
+| controller quiescent current | at most 0.6 mA | 0.400 mA (typical 3.3 V) | sign-off, iq | extracted switch |
 | comparator delay at 5 mV overdrive | at most 20 ns (project row) | 17.1 ns (slow 3.0 V) | sign-off, comparator | schematic |
 | soft-start offset from VREF by leakage, rail 2 at -2% | at most 1 mV (project row) | 0.49 mV (fast 3.6 V) | sign-off, soft_start | schematic |
 | comparator supply current | at most 50 uA (project row) | 53.6 uA (typical 3.3 V), not met | sign-off, comparator | schematic |
 | ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.03 ns (fast 3.0 V) to 12.92 ns (slow 3.6 V), RCH 0.31 ns after MG_ON and 0.99 ns before its release at worst, blanking low through G at every corner | sign-off, sequencer | schematic |
-| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.042 mA (slow 3.6 V), rails within 0.66% (the preset) at every corner, no HS pulse | sim, park | extracted switch |
-| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.7 mA and 214.0 mA (fast 3.6 V); 271.7 and 130.4 mA (slow 3.0 V), 261.5 and 145.6 mA (slow 3.6 V) | sim, inrush | extracted switch |
+| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.042 mA (slow 3.6 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
+| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.7 mA and 214.0 mA (fast 3.6 V); 271.7 and 130.4 mA (slow 3.0 V), 261.5 and 145.6 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
 
-The typical 3.3 V 200-period run took 4,957 s of one core (176,390 time points, 589,232 iterations) the fast 3.6 V run 4,194 s (161,349 points, 531,005 iterations) and the fast 3.0 V run 4,981 s (168,665 points, 557,513 iterations), against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 2 minutes, and the rows that only it feeds stand in `signoff/pending`. The slow 3.0 V run was stopped by ngspice with "timestep too small" at 18.47 us after 7,660 s (142,030 points, 479,148 iterations), and by then it had shown that the converter cannot carry 50 mA on rail 1 at that corner: HS ran to the end of the clock-high half in every period, the inductor current averaged 36.7 mA against 55 mA of load, and VO1 had fallen to 1.187 V (Design notes, duty ceiling at the slow corner). The loss breakdown of the typical 3.3 V run at 50/50 mA is in the Design notes.
+The 200-period runs took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 4,873 s at typical 3.0 V (172,056, 575,853), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute (3 with the sign-off's patience), and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing, and the other three are of this commit. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
 
 ![typical converter run](doc/tran_typ.png)
 
 The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
 
-Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns and a ground phase of 17.5 ns (ss, 125 C), a loop phase margin of 70.8 degrees (ss, bcs), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA. soft_start has no bench of its own yet, so its leakage was not run at any corner.
+Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 70.8 degrees (ss, bcs), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
 The converter contains 606 MOS, 287 of them in the phase sequencer.
 
