@@ -27,7 +27,7 @@ rrail rail vo2 5m
 
 xsoft vin 0 vref vo2 en run ss soft_start
 
-* next stages: the calibration switches and input device of both comparators, out of calibration
+* next stages: copies of XSP1, XSP2 and XM1 of each comparator, out of calibration
 xcalb calb 0 vddl 0 sg13g2_inv_1
 .subckt comparator_input SS VREF CAL CALB VDDL
 xsp1 g1 CAL SS VDDL sg13_lv_pmos w=1u l=0.13u

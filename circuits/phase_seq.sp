@@ -3,7 +3,7 @@
 * ground phase
 * silicided poly, because its +3100 ppm/k cancels the spread of r and c between the slow cold and
 * the fast hot corner. 11.4k with 1p reaches the inverter threshold in 8.6 to 9.7 ns at the corners,
-* where a 80k rppd timer took 9.8 to 15 ns and left hs too little of turn 1 at slow and 3.0 v.
+* where an 80k rppd timer took 9.8 to 15 ns and left hs too little of turn 1 at slow and 3.0 v.
 xrg CLK rc_g VSS rsil w=0.5u l=20u b=39
 xcg rc_g VSS cap_cmim w=25.8u l=25.8u
 xckb ckb CLK VDDL VSS sg13g2_inv_1
