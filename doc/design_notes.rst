@@ -59,7 +59,7 @@ Power stage, second cut
 Losses at 50/50 mA
 ------------------
 
-The breakdown below comes from the 200-period make tran runs with the extracted switch, averaged over whole clock periods of the 50/50 mA window (``measure/losses.py``). The output delivers 105 mW. Each conduction loss is the switch's drop times the inductor current while it conducts, and the rest is what the input delivers beyond the output and the listed losses, which is gate drive, switching overlap and the controller (0.400 mA at 3.3 V, 1.3 mW). The typical and slow columns come from the runs with the silicided-poly ground-phase timer and the previous soft-start filter, the fast column from this commit. The remainder comes out at -0.12 mW at fast, 3.6 V and -4.16 mW at typical, 3.0 V, which cannot be, since the controller alone takes about 1.3 mW, so at least one term or the stored-energy correction is off by a few milliwatts at those conditions. That is not traced yet.
+The breakdown below comes from the 200-period make tran runs with the extracted switch, averaged over whole clock periods of the 50/50 mA window (``measure/losses.py``). The output delivers 105 mW. Each conduction loss is the switch's drop times the inductor current while it conducts, and the rest is what the input delivers beyond the output, the change of stored energy and the listed losses, which is gate drive, switching overlap and the controller (0.400 mA at 3.3 V, 1.3 mW). The typical and slow columns come from the runs with the silicided-poly ground-phase timer and the previous soft-start filter, the fast column from the netlist of the sign-off. At typical 3.0 V and fast 3.0 V, which are not in the table, the rest is 7.35 and 8.60 mW.
 
 .. list-table::
    :header-rows: 1
@@ -101,15 +101,15 @@ The breakdown below comes from the 200-period make tran runs with the extracted 
      - 4.59
      - 5.42
    * - gate drive, overlap and controller
-     - 8.40
-     - 20.21
-     - -0.12
+     - 8.58
+     - 7.56
+     - 10.62
    * - efficiency
      - 82.4 %
      - 80.1 %
      - 80.6 %
 
-- **Rest at the fast corner.** At ff and 125 C the part that no switch explains grows from 7.5 to 23 mW. It was not broken down further. Leakage of the large hv switches at 125 C and the larger gate charge at 3.6 V are the likely parts, and the efficiency row is judged at the typical corner only.
+- **Stored energy left in the rest.** The first breakdown took the rest as input less output less the listed losses, without the change of stored energy over the window, which the efficiency figure does take off. The window starts 1.5 us after the second load step, where the rails still move by about a millivolt, and 10 uF at 1.2 V holds 12 nJ a millivolt, which over a 3 us window is 4 mW. The rest then came out at -4.16 mW (typical, 3.0 V), -0.12 mW (fast, 3.6 V) and 20.2 mW (slow, 3.0 V). With the change of the inductor's and the rail capacitors' energy taken off it is 7.35 to 10.62 mW at the five conditions run, against about 8.5 mW of gate drive and controller in the budget (same make tran runs, read again from their tables).
 - **LX2 dead-time loss counted against the wrong rail.** The first breakdown took every moment without a commanded switch as conduction into VO2, so the fading channel of MG, with LX2 below VO2, came out as a gain of 0.37 mW. Below VO2 the loss is now LX2 times the current.
 
 Comparator, second cut

@@ -5,8 +5,8 @@ while that switch is the one that conducts, averaged over the window. The
 inductor takes its series resistance and the resistance across it. While no
 switch is commanded on, the current goes on through the ground switch's fading
 channel while LX2 is below VO2, and through the off switches into VO2 above
-it. What the input delivers beyond the output and these losses is gate drive,
-switching overlap and the controller.
+it. What the input delivers beyond the output, the change of stored energy and
+these losses is gate drive, switching overlap and the controller.
 """
 
 import numpy as np
@@ -41,6 +41,7 @@ def breakdown(table, start, stop):
         "lx2_dead": mean(np.where(~(s1 | s2 | mg), np.where(lx2 > table["vo2"], lx2 - table["vo2"], lx2) * il, 0.0)),
         "inductor": mean(DCR * il**2 + (lx1 - lx2) ** 2 / PARALLEL),
     }
-    spent = mean(table["pin"]) - mean(table["pout"])
+    stored = np.interp([start, stop], time, table["estore"])
+    spent = mean(table["pin"]) - mean(table["pout"]) - float(stored[1] - stored[0]) / (stop - start)
     losses["rest"] = spent - sum(losses.values())
     return losses

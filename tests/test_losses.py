@@ -20,7 +20,7 @@ def _table(il=0.1, vin=3.3):
         "time": time, "il": current, "vin": np.full_like(time, vin), "lx1": lx1, "lx2": lx2,
         "vo1": np.full_like(time, 1.2), "vo2": np.full_like(time, 0.9), "vddl": np.full_like(time, 1.2),
         "s1on": np.where(rail1, 1.2, 0.0), "s2on": np.where(rail2, 1.2, 0.0), "mgon": np.where(ground, 1.2, 0.0),
-        "pin": np.full_like(time, 0.2), "pout": np.full_like(time, 0.15),
+        "pin": np.full_like(time, 0.2), "pout": np.full_like(time, 0.15), "estore": np.full_like(time, 1e-6),
     }
 
 
@@ -55,3 +55,21 @@ def test_dead_time_below_the_lower_rail_counts_against_ground():
     table["lx2"] = np.where(fading, 0.05, table["lx2"])
     values = losses.breakdown(table, 0, 875 * NS)
     assert values["lx2_dead"] == pytest.approx(0.05 * 0.1 * 2 / 125, rel=5e-3)
+
+
+def test_stored_energy_taken_by_the_window_is_not_a_loss():
+    table = _table()
+    table["estore"] = 1e-6 + 2e-9 * table["time"] / (1000 * NS)
+    steady = losses.breakdown(_table(), 0, 875 * NS)
+    charging = losses.breakdown(table, 0, 875 * NS)
+    assert charging["rest"] == pytest.approx(steady["rest"] - 2e-3, rel=1e-6)
+    table["estore"] = 1e-6 - 2e-9 * table["time"] / (1000 * NS)
+    discharging = losses.breakdown(table, 0, 875 * NS)
+    assert discharging["rest"] == pytest.approx(steady["rest"] + 2e-3, rel=1e-6)
+
+
+def test_a_table_without_stored_energy_fails():
+    table = _table()
+    del table["estore"]
+    with pytest.raises(KeyError):
+        losses.breakdown(table, 0, 875 * NS)
