@@ -26,7 +26,15 @@ vens ens 0 pwl(0 0 50n 0 50.3n {vddl})
 ren ens en 50
 
 * rails preset just above the hungry thresholds
+* the sources let go at 5 ns and hold the preset where the slow corner falls back to ngspice's transient
+* operating point, which drops .ic
 .ic v(vo1)=1.2024 v(c1)=1.2024 v(vo2)=0.9027 v(c2)=0.9027
+vpre1 pre1 0 1.2024
+vpre2 pre2 0 0.9027
+vprec prec 0 pwl(0 1 4n 1 5n 0)
+spre1 c1 pre1 prec 0 preset
+spre2 c2 pre2 prec 0 preset
+.model preset sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
 * loads, 10 ns edges
 vl1 vo1 l1 0
