@@ -55,6 +55,7 @@ Power stage, second cut
 - **LX1 undershoot with the smaller switches.** With HS halved, LX1 falls in about 0.3 ns, and the old 1.1 ns HS-to-LS dead time let it reach -1.6 V. A less skewed LS enable gives 0.2 to 0.9 ns.
 - **Boot bench without the second rail.** With only the 1.2 V switch on LX2, the dead-time rise reached VO1 + 1.4 V and BST 6.3 V. The bench now places the 0.9 V rail's off switch as one hv NMOS with its gate at LX2.
 - **Body terminals over 3.6 V.** Every hv NMOS of the floating domain has its body on VSS while its drain or gate rides up to BST, and S1 or S2 holds its gate 4.4 V above its VSS body while it conducts, so the largest voltage between any two terminals is 5.1 to 6.1 V. Without the body pairs it is 3.2 to 3.55 V at 3.0 V and 3.80 V at 3.6 V. An isolated p-well on LX2 under the floating NMOS would remove the body pairs but changes the plan, so the stress rows stay open.
+- **Isolated wells for the floating domain.** Two further attempts were made on the schematic, judged on the boot bench with the switch's schematic in place of its extraction. The floating-domain NMOS went into one isolated p-well on LX2 (the kit's isolbox), each shifter cascode into its own well on its source, and the body of S into a well that XBG ties to VO while the gate is up and XBL ties to LX2 when LX2 is below VO. Each deep n-well is tied to its own p-well, so a conducting body diode has no collector. The largest voltage fell to 3.18 to 3.52 V at 3.0 V and at typical 3.3 V, but stayed at 3.758 V (fast 3.6 V) and 3.770 V (slow 3.6 V). There the VIN-domain nodes of the shifters and the MG driver overshoot VSS and VIN by 20 to 130 mV, and the ground switch alone reaches 3.68 to 3.73 V. Hold devices on the cascode sources brought slow 3.6 V to 3.677 V but delayed the turn-on of S by up to 0.7 ns. The switched body also lowers the threshold of the off S2, whose leakage at 0.36 V across it rose from 2.4 uA to 0.30 mA at ff and 125 C. The change is not in the product, because it still misses at 3.6 V, it costs that leakage, and the drawn switch has no isolated wells. Meeting 3.6 V needs a driver rail below VIN for the shifters and the MG driver.
 
 Losses at 50/50 mA
 ------------------
