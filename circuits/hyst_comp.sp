@@ -32,7 +32,7 @@ XSN1 G2 CAL INN VDDL sg13_lv_pmos w=1u l=0.13u
 XSN2 G2 CALB VREF VDDL sg13_lv_pmos w=1u l=0.13u
 
 * degenerated input pair
-XTAIL T NB VSS VSS sg13_lv_nmos w=6u l=2u ng=3 ; 15 ua, above the largest dac imbalance
+XTAIL T NB VSS VSS sg13_lv_nmos w=6u l=2u ng=3 ; 15 ua, above the largest dac imbalance of about 9 ua
 XRS1 S1 T VSS rhigh w=1u l=2u ; same material as rref, so the trim step is a resistor ratio
 XRS2 S2 T VSS rhigh w=1u l=2u
 XM1 D1 G1 S1 VSS sg13_lv_nmos w=10u l=1u
@@ -58,24 +58,33 @@ XOUT OUT D VDDL VSS sg13g2_inv_1
 * hv devices, because the drain-induced shift of lv devices in weak inversion moved the step by 8%
 * between -40 and 125 c. a bit is one instance with ng equal to its unit count, whose mismatch the
 * kit scales with total area like that of separate units, where m copies keep one unit's width error.
-XB0 K0 ND VSS VSS sg13_hv_nmos w=4u l=8u ng=4
-XB1 K1 ND VSS VSS sg13_hv_nmos w=8u l=8u ng=8
-XB2 K2 ND VSS VSS sg13_hv_nmos w=16u l=8u ng=16
-XB3 K3 ND VSS VSS sg13_hv_nmos w=32u l=8u ng=32
-XB4 K4 ND VSS VSS sg13_hv_nmos w=64u l=8u ng=64
+* each bit is steered to s1 or s2 rather than switched against a fixed centre. a bit is then half the
+* size, and the pair carries 15.5 steps of dac current at every code rather than 15.5 to 46.5.
+XB0 K0 ND VSS VSS sg13_hv_nmos w=2u l=8u ng=2
+XB1 K1 ND VSS VSS sg13_hv_nmos w=4u l=8u ng=4
+XB2 K2 ND VSS VSS sg13_hv_nmos w=8u l=8u ng=8
+XB3 K3 ND VSS VSS sg13_hv_nmos w=16u l=8u ng=16
+XB4 K4 ND VSS VSS sg13_hv_nmos w=32u l=8u ng=32
+XTB0 TRIMB0 TRIM0 VDDL VSS sg13g2_inv_1
+XTB1 TRIMB1 TRIM1 VDDL VSS sg13g2_inv_1
+XTB2 TRIMB2 TRIM2 VDDL VSS sg13g2_inv_1
+XTB3 TRIMB3 TRIM3 VDDL VSS sg13g2_inv_1
+XTB4 TRIMB4 TRIM4 VDDL VSS sg13g2_inv_1
 XW0 S1 TRIM0 K0 VSS sg13_lv_nmos w=0.5u l=0.13u
 XW1 S1 TRIM1 K1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XW2 S1 TRIM2 K2 VSS sg13_lv_nmos w=1u l=0.13u
-XW3 S1 TRIM3 K3 VSS sg13_lv_nmos w=2u l=0.13u
-XW4 S1 TRIM4 K4 VSS sg13_lv_nmos w=4u l=0.13u
+XW2 S1 TRIM2 K2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XW3 S1 TRIM3 K3 VSS sg13_lv_nmos w=1u l=0.13u
+XW4 S1 TRIM4 K4 VSS sg13_lv_nmos w=2u l=0.13u
+XV0 S2 TRIMB0 K0 VSS sg13_lv_nmos w=0.5u l=0.13u
+XV1 S2 TRIMB1 K1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XV2 S2 TRIMB2 K2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XV3 S2 TRIMB3 K3 VSS sg13_lv_nmos w=1u l=0.13u
+XV4 S2 TRIMB4 K4 VSS sg13_lv_nmos w=2u l=0.13u
 CK0 K0 VSS 1f ; wire estimate
 CK1 K1 VSS 1f ; wire estimate
 CK2 K2 VSS 2f ; wire estimate
 CK3 K3 VSS 3f ; wire estimate
 CK4 K4 VSS 5f ; wire estimate
-
-* centre, 15.5 steps
-XF S2 ND VSS VSS sg13_hv_nmos w=62u l=8u ng=62
 
 * hysteresis, steered to s1 while out is high and to s2 while it is low
 * steering one current keeps the window centred on the trimmed level whatever its size.
