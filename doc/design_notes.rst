@@ -19,7 +19,7 @@ Comparator, bias and divider
 - **Delay of 20 and 28 ns.** The mirror load swung the first-stage output by about 1.3 V. Diode loads with a cross pair at 0.75 of the diodes bring it to 9 and 14 ns at 5 mV overdrive.
 - **Code-dependent offset from a fixed-threshold second stage.** The trip did not fall at equal first-stage outputs (step 2.9 mV, offset -15 mV at 125 C). Each side's current is now compared at a rail-to-rail node.
 - **Weak logic high.** OUT reached only 1.08 V at VDDL 1.2 V. The pull-up was weakened and the pull-down strengthened.
-- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA. The tail went from 15 to 10 uA, just above the largest DAC current that the pair carries (about 9.5 uA at code 0), and the output mirrors XP3 and XP4 from two thirds to a third of the diode loads. B then slewed about 2.3 V on a few microamps, which set most of the delay, so an hv PMOS to VSS now clamps it near 1.6 to 1.9 V and takes the spare current of XP3. With these changes the comparator drew 45.1 uA at typical, its delay was at most 16.2 ns (slow, 3.6 V), its trimmed offset at most 1.19 mV and its drift at most 1.18 mV (comparator, trim and trim_drift benches). In the converter benches, though, the iq run at typical 3.3 V stopped with timestep too small at 4.11 us, 89 ns into a period as ZC began to rise, the same failure as the converter runs' stops on an edge that no source schedules (it finished, at 0.377 mA, with the clock moved by 0.05 and 0.10 ns), and the operating point of both inrush runs at the slow corner failed. The change is therefore kept out of the product until those stops are traced, and the row stands open.
+- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA, because the DAC was a fixed centre of 15.5 steps on S2 against bits switched on to S1, so the pair carried 15.5 to 46.5 steps of DAC current (9.1 to 27.2 uA) on top of its 15 uA tail. Cutting the tail to 10 to 13 uA or narrowing the output mirrors met the figure and every comparator row (45.1 uA at a 10 uA tail), but each such netlist made a converter run stop or fail its operating point: iq at typical 3.3 V stopped at 4.11 us on a ZC rise with the 10 uA tail, and the operating point of the inrush or park run at slow 3.0 or 3.6 V failed with every other cut tried. Each bit is now steered to S1 or S2 by a pair of switches and an inverter of its trim bit, with half the units, and the centre device is gone. The trim curve is the same, the pair carries 15.5 steps at every code, and one comparator draws 41.0 uA at typical (comparator bench). The delay at slow 3.0 V rose from 17.1 to 19.3 ns. The iq run finished at three clock phases (0.376 mA), the slow park and inrush runs at 3.0 and 3.6 V kept their operating points and figures, and the trimmed offset was at most 1.0 mV at slow 3.0 V and fast 3.6 V (trim, 20 samples) and 0.99 mV over temperature at typical (trim_drift).
 - **Comparator bench stopped when both comparators tripped together.** At the slow corner the comparator bench stopped with timestep too small at 1.69 us, where both comparators trip at the same instant, with the 15 uA tail at 3.6 V and with an intermediate 10 uA tail at 3.0 V. It ran with either comparator removed, with trap integration or with rail 1's ramp moved by 50 ns. The comparator of the product stops there at slow, 3.6 V, a supply at which the comparator_delay row is not run, since that row runs each corner at its own supply.
 - **Bias spread.** A beta multiplier with rhigh gave 2.4 to 14.4 uA over the corners. rppd gives 3.7 to 7.2 uA.
 - **BIAS_OK before VIN reached 2.9 V at fast.** The timer current was halved.
@@ -120,7 +120,7 @@ Comparator, second cut
 - **Offset drift of the loads.** With the code found at one end of the temperature range, the offset at the other end reached 2.68 mV at slow (trim_drift, sample 5). The diode and cross-pair loads were enlarged to 1.5 um by 1.5 um, and the worst figure over 15 samples is now 1.27 mV (trim_drift at typical, slow and fast).
 - **A whole step left by the search.** A binary search ends on one side of the two levels that bracket the offset. During CAL half a step is added on the reference side, so each trial tests the midpoint between its code and the one below, and the trim bench leaves at most 1.18 mV over 60 samples.
 - **BIAS_OK long before the input is up.** The slow-ramp case of the start-up bench shows BIAS_OK rising 530 to 573 us before VIN reaches 2.9 V at every corner, at about 1 V of input, because its timer charges from the bias reference and does not look at VIN. Calibration started then would trim comparators that cannot work. The settling row is met, since it judges the bias currents only. The comparators keep their thresholds and hysteresis from 2.0 V (slow) to 2.55 V (fast), and the bias currents come within 10% of their final values from 2.23 to 2.64 V (comparator bench at a reduced input, start-up ramp). An input-level detector was built, a divider of VIN against a bandgap pair of eight separate npn13G2 pairs (Nx 1 against 8) that held the timer empty below about 2.8 V, with 0.1 V of hysteresis. On its own bench BIAS_OK rose at 2.788 to 2.848 V at every corner and fell at about 2.69 V, with a 33 mV sigma under mismatch. With it the operating point of the short starts at the slow corner also failed in ngspice's transient fallback (park at 3.6 V, inrush at 3.6 V, and park at 3.0 V once a nodeset of the detector was added), where it had converged before, so it was taken out again. The case stands in ``signoff/pending``.
-- **Comparator current over its budget.** The larger tail (15 uA, above the largest DAC imbalance) and the DAC current, which flows through the pair, bring one comparator to 53.6 uA at typical against the 50 uA of the budget (comparator bench). The quiescent row of the whole controller holds, and the comparator row stays open.
+- **Comparator current over its budget.** The larger tail (15 uA, above the largest DAC imbalance) and the DAC current, which flowed through the pair, brought one comparator to 53.6 uA at typical against the 50 uA of the budget. The steered DAC described under the first comparator section mends it.
 
 Drawn switch
 ------------
