@@ -25,13 +25,13 @@ Every block is simulated from its schematic with estimated wire loads, except th
 
 | figure | limit | result, worst corner | run | netlist |
 | --- | --- | --- | --- | --- |
-| regulation at 5/5, 50/5 and 50/50 mA (regulating) | 1 | 1 at typical 3.0, 3.3 and 3.6 V, slow 3.0 V and fast 3.0 and 3.6 V; slow 3.6 V not finished | make tran | extracted switch |
-| rail 1 accuracy | at most 2% | 0.411% (typical 3.0 V) | make tran | extracted switch |
-| rail 2 accuracy | at most 2% | 0.508% (slow 3.0 V) | make tran | extracted switch |
-| ripple | at most 15 mV | 7.27 mV (fast 3.6 V) | make tran | extracted switch |
-| cross-regulation | at most 18 mV | 5.29 mV (typical 3.3 V) | make tran | extracted switch |
-| efficiency at 50/50 mA | at least 75%, stretch 85% | 82.4% (typical 3.3 V); the row is judged at typical only (Design notes, losses) | make tran | extracted switch |
-| switch gate-source in the converter, judged 3 ns after the gate settles | 2.4 to 3.6 V | 2.590 V (fast 3.0 V) to 3.237 V (typical 3.6 V) | make tran | extracted switch |
+| regulation at 5/5, 50/5 and 50/50 mA (regulating) | 1 | 1 at all seven conditions (typical 3.0, 3.3 and 3.6 V, slow and fast 3.0 and 3.6 V) | make tran | extracted switch |
+| rail 1 accuracy | at most 2% | 0.511% (typical 3.3 V) | make tran | extracted switch |
+| rail 2 accuracy | at most 2% | 0.591% (typical 3.3 V) | make tran | extracted switch |
+| ripple | at most 15 mV | 7.27 mV (fast 3.6 V, previous DAC); 7.04 mV (typical 3.3 V) | make tran | extracted switch |
+| cross-regulation | at most 18 mV | 5.29 mV (typical 3.3 V, previous DAC); 4.62 mV (fast 3.6 V) | make tran | extracted switch |
+| efficiency at 50/50 mA | at least 75%, stretch 85% | 82.8% (typical 3.3 V); the row is judged at typical only (Design notes, losses) | make tran | extracted switch |
+| switch gate-source in the converter, judged 3 ns after the gate settles | 2.4 to 3.6 V | 2.590 V (fast 3.0 V) to 3.291 V (slow 3.6 V), both with the previous DAC | make tran | extracted switch |
 | bootstrapped gate-source through a 125 ns conduction | 2.4 to 3.6 V | 2.581 V (fast 3.0 V) to 3.213 V (slow 3.6 V) | sim, boot | extracted switch |
 | core_vgs_min of the drawn switch | at least 2.4 V | 2.581 V (fast 3.0 V) | sign-off of signoff/boot_switch.toml | extracted |
 | largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sim, boot | extracted switch |
@@ -49,11 +49,11 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.042 mA (slow 3.6 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
 | start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.7 mA and 214.0 mA (fast 3.6 V); 271.7 and 130.4 mA (slow 3.0 V), 261.5 and 145.6 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
 
-The 200-period runs took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute (3 with the sign-off's patience), and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
+The comparator's DAC was changed after five of the seven 200-period runs, so the figures above come from this netlist at typical 3.3 V and fast 3.6 V and from the previous DAC at the other conditions, and the worst of both is given. On this netlist the runs took 5,698 s at typical 3.3 V (168,611 time points, 564,233 iterations) and 4,959 s at fast 3.6 V (151,525, 505,999). With the previous DAC they took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 12,644 s at slow 3.6 V (186,270, 628,565), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute (3 with the sign-off's patience), and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
 
 ![typical converter run](doc/tran_typ.png)
 
-The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
+The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run with the previous comparator DAC. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
 
 Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 70.8 degrees (ss, bcs), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). A 200-period converter run at ss, 125 C and 3.0 V with the passives at wcs regulated, but with HS at its duty ceiling of 36.8% in every period at 50/50 mA and VO1 1.79% low (make tran, extracted switch), which leaves no margin and is listed in `signoff/pending`. The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
