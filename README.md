@@ -21,7 +21,7 @@ The calibration sequencer waits for BIAS_OK after EN, disables the hysteresis, t
 
 ## Results
 
-Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, limited to two cores as CI is (95.3 minutes, 184.5 CPU minutes, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 18 of 38 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
+Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, limited to two cores as CI is (120.5 minutes and 234.9 CPU minutes on a machine that ran three 200-period converter runs beside it, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 19 of 38 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
 
 | figure | limit | result, worst corner | run | netlist |
 | --- | --- | --- | --- | --- |
@@ -36,15 +36,15 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | core_vgs_min of the drawn switch | at least 2.4 V | 2.581 V (fast 3.0 V) | sign-off of signoff/boot_switch.toml | extracted |
 | largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sim, boot | extracted switch |
 | largest voltage across an hv device, input stage | at most 3.6 V (project row) | 3.97 V (slow 3.6 V), not met | sign-off, input_stage | schematic |
-| comparator offset after trim, 20 samples a corner | at most 2 mV | 1.18 mV (typical and fast) | sign-off, trim | schematic |
+| comparator offset after trim, 20 samples a corner | at most 2 mV | 1.08 mV (typical) | sign-off, trim | schematic |
 | comparator offset before trim | reported | 6.37 mV (slow) | sign-off, trim | schematic |
-| offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.27 mV (fast) | sign-off, trim_drift | schematic |
+| offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.61 mV (slow) | sign-off, trim_drift | schematic |
 | phase margin of the trim reference loop | at least 45 degrees | 65.1 degrees (slow 3.6 V) | sign-off, loop | schematic |
 | bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.05 us (fast, step); BIAS_OK 4.7 to 11.6 us after the step | sign-off, startup | schematic |
-| controller quiescent current | at most 0.6 mA | 0.400 mA (typical 3.3 V) | sign-off, iq | extracted switch |
-| comparator delay at 5 mV overdrive | at most 20 ns (project row) | 17.1 ns (slow 3.0 V) | sign-off, comparator | schematic |
+| controller quiescent current | at most 0.6 mA | 0.376 mA (typical 3.3 V) | sign-off, iq | extracted switch |
+| comparator delay at 5 mV overdrive | at most 20 ns (project row) | 19.3 ns (slow 3.0 V) | sign-off, comparator | schematic |
 | soft-start offset from VREF by leakage, rail 2 at -2% | at most 1 mV (project row) | 0.49 mV (fast 3.6 V) | sign-off, soft_start | schematic |
-| comparator supply current | at most 50 uA (project row) | 41.0 uA (typical 3.3 V) | sim, comparator | schematic |
+| comparator supply current | at most 50 uA (project row) | 41.0 uA (typical 3.3 V) | sign-off, comparator | schematic |
 | ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.03 ns (fast 3.0 V) to 12.92 ns (slow 3.6 V), RCH 0.31 ns after MG_ON and 0.99 ns before its release at worst, blanking low through G at every corner | sign-off, sequencer | schematic |
 | start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.042 mA (slow 3.6 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
 | start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.7 mA and 214.0 mA (fast 3.6 V); 271.7 and 130.4 mA (slow 3.0 V), 261.5 and 145.6 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
