@@ -19,7 +19,7 @@ Comparator, bias and divider
 - **Delay of 20 and 28 ns.** The mirror load swung the first-stage output by about 1.3 V. Diode loads with a cross pair at 0.75 of the diodes bring it to 9 and 14 ns at 5 mV overdrive.
 - **Code-dependent offset from a fixed-threshold second stage.** The trip did not fall at equal first-stage outputs (step 2.9 mV, offset -15 mV at 125 C). Each side's current is now compared at a rail-to-rail node.
 - **Weak logic high.** OUT reached only 1.08 V at VDDL 1.2 V. The pull-up was weakened and the pull-down strengthened.
-- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA, because the DAC was a fixed centre of 15.5 steps on S2 against bits switched on to S1, so the pair carried 15.5 to 46.5 steps of DAC current (9.1 to 27.2 uA) on top of its 15 uA tail. Cutting the tail to 10 to 13 uA or narrowing the output mirrors met the figure and every comparator row (45.1 uA at a 10 uA tail), but each such netlist made a converter run stop or fail its operating point: iq at typical 3.3 V stopped at 4.11 us on a ZC rise with the 10 uA tail, and the operating point of the inrush or park run at slow 3.0 or 3.6 V failed with every other cut tried. Each bit is now steered to S1 or S2 by a pair of switches and an inverter of its trim bit, with half the units, and the centre device is gone. The trim curve is the same, the pair carries 15.5 steps at every code, and one comparator draws 41.0 uA at typical (comparator bench). The delay at slow 3.0 V rose from 17.1 to 19.3 ns. The iq run finished at three clock phases (0.376 mA), the slow park and inrush runs at 3.0 and 3.6 V kept their operating points and figures, and the trimmed offset was at most 1.0 mV at slow 3.0 V and fast 3.6 V (trim, 20 samples) and 0.99 mV over temperature at typical (trim_drift).
+- **Comparator current over its budget.** One comparator drew 53.6 uA at typical against its 50 uA, because the DAC was a fixed centre of 15.5 steps on S2 against bits switched on to S1, so the pair carried 15.5 to 46.5 steps of DAC current (9.1 to 27.2 uA) on top of its 15 uA tail. Cutting the tail to 10 to 13 uA or narrowing the output mirrors met the figure and every comparator row (45.1 uA at a 10 uA tail), but each such netlist made a converter run stop or fail its operating point: iq at typical 3.3 V stopped at 4.11 us on a ZC rise with the 10 uA tail, and the operating point of the inrush or park run at slow 3.0 or 3.6 V failed with every other cut tried. Each bit is now steered to S1 or S2 by a pair of switches and an inverter of its trim bit, with half the units, and the centre device is gone. The trim curve is the same, the pair carries 15.5 steps at every code, and one comparator draws 41.0 uA at typical (comparator bench). The delay at slow 3.0 V rose from 17.1 to 19.3 ns. The iq run finished at three clock phases (0.376 mA), the slow park and inrush runs at 3.0 and 3.6 V kept their operating points and figures, and the trimmed offset was at most 1.0 mV at slow 3.0 V and fast 3.6 V (trim, 20 samples) and 0.99 mV over temperature at typical (trim_drift). In the sign-off of this netlist the trimmed offset was at most 1.08 mV, the offset with the code found at the other end of the temperature range 1.61 mV (slow, against 1.27 mV before), and the delay 19.27 ns (slow, 0.73 ns inside its limit).
 - **Comparator bench stopped when both comparators tripped together.** At the slow corner the comparator bench stopped with timestep too small at 1.69 us, where both comparators trip at the same instant, with the 15 uA tail at 3.6 V and with an intermediate 10 uA tail at 3.0 V. It ran with either comparator removed, with trap integration or with rail 1's ramp moved by 50 ns. The comparator of the product stops there at slow, 3.6 V, a supply at which the comparator_delay row is not run, since that row runs each corner at its own supply.
 - **Bias spread.** A beta multiplier with rhigh gave 2.4 to 14.4 uA over the corners. rppd gives 3.7 to 7.2 uA.
 - **BIAS_OK before VIN reached 2.9 V at fast.** The timer current was halved.
@@ -120,7 +120,6 @@ Comparator, second cut
 - **Offset drift of the loads.** With the code found at one end of the temperature range, the offset at the other end reached 2.68 mV at slow (trim_drift, sample 5). The diode and cross-pair loads were enlarged to 1.5 um by 1.5 um, and the worst figure over 15 samples is now 1.27 mV (trim_drift at typical, slow and fast).
 - **A whole step left by the search.** A binary search ends on one side of the two levels that bracket the offset. During CAL half a step is added on the reference side, so each trial tests the midpoint between its code and the one below, and the trim bench leaves at most 1.18 mV over 60 samples.
 - **BIAS_OK long before the input is up.** The slow-ramp case of the start-up bench shows BIAS_OK rising 530 to 573 us before VIN reaches 2.9 V at every corner, at about 1 V of input, because its timer charges from the bias reference and does not look at VIN. Calibration started then would trim comparators that cannot work. The settling row is met, since it judges the bias currents only. The comparators keep their thresholds and hysteresis from 2.0 V (slow) to 2.55 V (fast), and the bias currents come within 10% of their final values from 2.23 to 2.64 V (comparator bench at a reduced input, start-up ramp). An input-level detector was built, a divider of VIN against a bandgap pair of eight separate npn13G2 pairs (Nx 1 against 8) that held the timer empty below about 2.8 V, with 0.1 V of hysteresis. On its own bench BIAS_OK rose at 2.788 to 2.848 V at every corner and fell at about 2.69 V, with a 33 mV sigma under mismatch. With it the operating point of the short starts at the slow corner also failed in ngspice's transient fallback (park at 3.6 V, inrush at 3.6 V, and park at 3.0 V once a nodeset of the detector was added), where it had converged before, so it was taken out again. The case stands in ``signoff/pending``.
-- **Comparator current over its budget.** The larger tail (15 uA, above the largest DAC imbalance) and the DAC current, which flowed through the pair, brought one comparator to 53.6 uA at typical against the 50 uA of the budget. The steered DAC described under the first comparator section mends it.
 
 Drawn switch
 ------------
@@ -144,7 +143,7 @@ Converter, second cut
 - **Blanking through the ground phase.** ZC was blanked through G, so the sequencer could not tell at the end of G whether the inductor still carried positive current, and BLANK fell for about 1 ns at each G end before HS rose. The ZCD is now blanked only through each HS pulse and after it. The park latch is armed only by positive current seen after G, so a ZC that stays high through G cannot park the period.
 - **ZC tripped by the LX1 edge.** With the first, shorter blanking after HS, ZC fired while LX1 was still settling after LS took over and parked periods that still carried positive current. The blanking delay is now an rppd RC of 225 um, which ends 8.7 to 13.4 ns after HS turns off over the corners (sequencer bench, blank_after_hs_ns).
 - **CPU time of a converter run.** With the settings above the typical 3.3 V run finished its 200 periods in 3,828 s of one core (139,903 time points, 605,871 iterations, about 700 points a period), and after the comparator change in 4,957 s (176,390 points) on a fully loaded machine, so four to five times the 15 minutes that a converter run may take. A time point costs about 27 ms, 4.3 iterations of roughly 600 PSP devices at about 10 us each, and the static devices cost as much as the switching ones because ngspice's OSDI load has no bypass. The slow 3.0 V run took 7,660 s to reach 18.47 us. The short starts were cut from 24 to 12 periods to fit CI, and take 250 to 400 s each at typical and fast. The budget stays open (``signoff/pending``, ``converter_cpu``), and CI stops each 200-period run after 2 minutes, which the sign-off's patience factor of 3 makes 6, so that the rest of the sign-off fits its time.
-- **Converter runs far over their CPU time.** A 200-period run takes 4,100 to 5,300 s of one core at the typical and fast conditions and 11,358 s at slow 3.0 V, against 15 minutes. At typical 3.3 V a running period takes about 730 time points, two thirds of them at the rising clock edge, the end of G with its handover and the falling clock edge, and 81% of the time goes into the evaluation of 606 MOS, 287 of them in the sequencer. With ``chgtol`` at its default 1e-14 C a 10-period run took 34% less time and did not stop at three clock phases, but the 200-period run stopped at 12.69 us as H1 crossed the logic threshold while the converter was parked, and the same stop came back with ten times the iteration limit. A 5 ns maximum step on top saved 2%, and trap integration stopped all three short runs. With ``chgtol`` at 3e-15 C one 200-period run finished in 4,148 s, but its loss rest rose from 8.6 to 15.1 mW and its efficiency fell from 82.4 to 81.9%, so the energy bookkeeping was no longer trusted and the setting was not taken. Tolerances alone cannot bring the run to 15 minutes, because even 350 points a period at the present cost of a point gives about 2,500 s. The converter rows therefore have no CI figure and stand in ``signoff/pending``.
+- **Converter runs far over their CPU time.** A 200-period run takes 4,100 to 5,700 s of one core at the typical and fast conditions and 11,358 to 12,644 s at slow, against 15 minutes. At typical 3.3 V a running period takes about 730 time points, two thirds of them at the rising clock edge, the end of G with its handover and the falling clock edge, and 81% of the time goes into the evaluation of 606 MOS, 287 of them in the sequencer. With ``chgtol`` at its default 1e-14 C a 10-period run took 34% less time and did not stop at three clock phases, but the 200-period run stopped at 12.69 us as H1 crossed the logic threshold while the converter was parked, and the same stop came back with ten times the iteration limit. A 5 ns maximum step on top saved 2%, and trap integration stopped all three short runs. With ``chgtol`` at 3e-15 C one 200-period run finished in 4,148 s, but its loss rest rose from 8.6 to 15.1 mW and its efficiency fell from 82.4 to 81.9%, so the energy bookkeeping was no longer trusted and the setting was not taken. Tolerances alone cannot bring the run to 15 minutes, because even 350 points a period at the present cost of a point gives about 2,500 s. The converter rows therefore have no CI figure and stand in ``signoff/pending``.
 - **Operating point at the slow corner.** At ss, -40 C and 3.0 V the operating point of the converter fails in gmin and source stepping, with or without initial conditions, a nodeset of the input-stage latches, more iterations, a larger gmin or a 1e11 ohm shunt on every node. It converges without the input stage or without both output switches, and with a 1e9 ohm shunt, which would pull the soft-start node 1% low. ngspice then falls back to its transient operating point, which drops every .ic, so the short starts began from empty rails (park at slow: 100% rail error). The park and inrush benches now preset the rails and the soft-start node from sources behind switches that open at 5 ns, which holds in either kind of operating point. Whether the transient fallback itself converges changed with the order in which Magic had written the extracted switch's capacitors, which differed from one `make core` to the next, so the extraction now sorts them by their nets. The short starts that still fail at the slow corner are listed in ``signoff/pending``.
 - **Duty ceiling at the slow corner.** In the first 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. Most of G was the RC of the timer (80 kohm rppd and 0.2 pF), which reached the inverter threshold in 9.8 ns at fast and 15.0 ns at slow, since the kit's slow corner puts the larger R and C together with -40 C. The timer is now silicided poly (11.4 kohm) with 1 pF, because its +3100 ppm/K makes R smaller in the cold and larger in the heat and cancels that spread, so the RC part takes 8.6 to 9.7 ns and G lasts 10.0 ns (fast) to 12.9 ns (slow) on the sequencer bench. HS may then conduct for up to 39.7% of the period at slow. At the crossings G is 9.5 ns (ss, -40 C, bcs), 14.5 ns (ff, 125 C, wcs) and 16.8 ns (ss, 125 C). The 200-period run at slow, 3.0 V then finished with regulating = 1: HS conducted for 38.3% of the last 3 us at 50/50 mA, the inductor current averaged 120.5 mA, the rails held within 0.366% and 0.508%, and the efficiency was 80.1% (make tran, extracted switch, 11,358 s of one core).
 - **Duty ceiling at the hot slow crossing.** At ss, 125 C and 3.0 V with the passives at wcs, a crossing that the specification's ranges allow, the silicided-poly timer gives its longest ground phase, 16.8 ns, so HS may conduct for at most 36.8% of the period. In the 200-period run there, HS ran at that ceiling in every period from 14 us, the average inductor current lagged the 105 mA load for several microseconds, and VO1 sagged to 1.1785 V, 1.79% below target, while rail 2 held within 0.43% (make tran, extracted switch, 5,320 s of one core). The rail was flattening out at the end of the run and stayed inside the 2% of the row, but with no margin. A shorter ground phase can take about 1.5 ns, since the shortest G at any crossing is 9.5 ns against the 8 ns floor. The full mend lets HS continue into the clock-low half, which is a change of the control law. The case stands in ``signoff/pending``.

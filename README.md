@@ -37,7 +37,7 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sim, boot | extracted switch |
 | largest voltage across an hv device, input stage | at most 3.6 V (project row) | 3.97 V (slow 3.6 V), not met | sign-off, input_stage | schematic |
 | comparator offset after trim, 20 samples a corner | at most 2 mV | 1.08 mV (typical) | sign-off, trim | schematic |
-| comparator offset before trim | reported | 6.37 mV (slow) | sign-off, trim | schematic |
+| comparator offset before trim | reported | 6.19 mV (slow) | sign-off, trim | schematic |
 | offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.61 mV (slow) | sign-off, trim_drift | schematic |
 | phase margin of the trim reference loop | at least 45 degrees | 65.1 degrees (slow 3.6 V) | sign-off, loop | schematic |
 | bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.05 us (fast, step); BIAS_OK 4.7 to 11.6 us after the step | sign-off, startup | schematic |
