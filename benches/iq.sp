@@ -34,6 +34,9 @@ xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 .tran 1n 6u
 
 .control
+* operating point from a 10 us pseudo-transient in 10 ns steps, because klu's dc iteration fails here and
+* ngspice's own fallback in 100 ns steps leaves a state whose first ground-phase end cannot be solved
+optran 0 0 0 10n 10u 0
 run
 meas tran ready_us when v(ready)=0.6 rise=1
 meas tran ivin avg i(vmin) from=4.520u to=5.895u

@@ -46,6 +46,9 @@ xreg vin 0 vddl lx1 lx2 vo1 vo2 vref clk vddl run 0 vddl 0 0 0 0 vddl 0 0 0 0 bi
 .tran 1n 1.52u
 
 .control
+* operating point from a 10 us pseudo-transient in 10 ns steps, because klu's dc iteration fails here and
+* ngspice's own fallback in 100 ns steps leaves a state whose first ground-phase end cannot be solved
+optran 0 0 0 10n 10u 0
 run
 let vo1 = v(vo1)
 let vo2 = v(vo2)

@@ -52,6 +52,9 @@ xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 .tran 1n 25u
 
 .control
+* operating point from a 10 us pseudo-transient in 10 ns steps, because klu's dc iteration fails here and
+* ngspice's own fallback in 100 ns steps leaves a state whose first ground-phase end cannot be solved
+optran 0 0 0 10n 10u 0
 run
 let pin = v(vin)*i(vmin) + v(vddl)*i(vmdl)
 let pout = v(vo1)*i(vl1) + v(vo2)*i(vl2)
