@@ -19,9 +19,9 @@ module cal_seq (
 
     typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, DONE} state_t;
 
-    logic [1:0] enable_sync;
+    logic       armed;
+    logic [1:0] release_sync;
     logic       reset_n;
-    logic [1:0] bias_sync;
     logic [1:0] cmp1_sync;
     logic [1:0] cmp2_sync;
     state_t     state;
@@ -29,22 +29,24 @@ module cal_seq (
     logic [4:0] probe;
 
     // reset with synchronised release
-    always_ff @(posedge clk or negedge en)
-        if (!en)
-            enable_sync <= 2'b00;
+    // en and bias_ok both hold the reset, so a supply ramp with en tied high and a fall of bias_ok
+    // in the search or in run start the sequence over from midscale.
+    assign armed = en & bias_ok;
+
+    always_ff @(posedge clk or negedge armed)
+        if (!armed)
+            release_sync <= 2'b00;
         else
-            enable_sync <= {enable_sync[0], 1'b1};
+            release_sync <= {release_sync[0], 1'b1};
 
-    assign reset_n = enable_sync[1];
+    assign reset_n = release_sync[1];
 
-    // input synchronisers
+    // comparator synchronisers
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            bias_sync <= 2'b00;
             cmp1_sync <= 2'b00;
             cmp2_sync <= 2'b00;
         end else begin
-            bias_sync <= {bias_sync[0], bias_ok};
             cmp1_sync <= {cmp1_sync[0], cmp1};
             cmp2_sync <= {cmp2_sync[0], cmp2};
         end
@@ -65,11 +67,10 @@ module cal_seq (
             ready <= 1'b0;
         end else begin
             case (state)
-                IDLE:
-                    if (bias_sync[1]) begin
-                        cal <= 1'b1;
-                        state <= SETTLE;
-                    end
+                IDLE: begin
+                    cal <= 1'b1;
+                    state <= SETTLE;
+                end
 
                 SETTLE:
                     if (count == SETTLE_LAST) begin

@@ -8,7 +8,7 @@ module cal_seq_tb;
 
     logic       clk = 1'b0;
     logic       en;
-    logic       bias_ok = 1'b0;
+    logic       bias_ok;
     logic       cmp1;
     logic       cmp2;
     logic       cal;
@@ -78,7 +78,6 @@ module cal_seq_tb;
     // enable at an arbitrary phase, return periods from bias_ok to run
     task automatic calibrate(input real first_offset, input real second_offset,
                              input int bias_delay, input real phase, output int periods);
-        int waited;
         offset1 = first_offset;
         offset2 = second_offset;
         bias_ok = 1'b0;
@@ -99,17 +98,32 @@ module cal_seq_tb;
             #(phase);
             bias_ok = 1'b1;
         end
+        wait_for_run(periods);
+    endtask
 
+    // periods from the call to run
+    task automatic wait_for_run(output int periods);
         periods = 0;
-        waited = 0;
-        while (run !== 1'b1 && waited < 100) begin
+        while (run !== 1'b1 && periods < 100) begin
             @(posedge clk);
             #1;
-            waited++;
+            periods++;
         end
-        periods = waited;
         check(run === 1'b1 && ready === 1'b1, "run and ready asserted");
         check(cal === 1'b0, "cal released with run");
+    endtask
+
+    // bias_ok rises at a phase after the next clock edge, en stays high
+    task automatic calibrate_on_bias(input real first_offset, input real second_offset,
+                                     input real phase, output int periods);
+        offset1 = first_offset;
+        offset2 = second_offset;
+        @(posedge clk);
+        #(phase);
+        bias_ok = 1'b1;
+        wait_for_run(periods);
+        check(periods >= 23 && periods <= 26, $sformatf("duration %0d periods from bias_ok", periods));
+        check_codes(first_offset, second_offset);
     endtask
 
     task automatic check_codes(input real first_offset, input real second_offset);
@@ -142,13 +156,63 @@ module cal_seq_tb;
         logic [4:0] held1;
         logic [4:0] held2;
 
-        // reset state before any clock edge
+        // en high and bias_ok low from the start, no en edge
         $timeformat(-9, 1, " ns", 10);
+        en = 1'b1;
+        bias_ok = 1'b0;
         #5;
+        check_reset_state("before the first clock edge, en high from the start");
+        watch_unknowns = 1'b1;
+        repeat (4) @(posedge clk);
+        #1;
+        check_reset_state("with en high and bias_ok low");
+        calibrate_on_bias(5.0, -5.0, 23.0, periods);
+        $display("bias_ok with en held high: run %0d periods after bias_ok", periods);
+
+        // bias_ok falls in run for less than a period
+        offset1 = -20.0;
+        offset2 = 20.0;
+        repeat (10) @(posedge clk);
+        #30;
+        bias_ok = 1'b0;
+        #1;
+        check_reset_state("right after bias_ok falls in run");
+        #40;
+        check_reset_state("with bias_ok low in run, no clock edge");
+        calibrate_on_bias(-20.0, 20.0, 3.0, periods);
+
+        // bias_ok falls in run for several periods
+        bias_ok = 1'b0;
+        #1;
+        check_reset_state("right after bias_ok falls in run");
+        repeat (3) @(posedge clk);
+        #1;
+        check_reset_state("with bias_ok low after run");
+        calibrate_on_bias(9.9, -9.9, 50.0, periods);
+
+        // bias_ok falls in the middle of a search
+        bias_ok = 1'b0;
+        offset1 = 23.5;
+        offset2 = -23.5;
+        @(posedge clk);
+        #15;
+        bias_ok = 1'b1;
+        repeat (14) @(posedge clk);
+        #1;
+        check(cal === 1'b1, "search under way");
+        #40;
+        bias_ok = 1'b0;
+        #1;
+        check_reset_state("right after bias_ok falls mid-search");
+        repeat (3) @(posedge clk);
+        #1;
+        check_reset_state("with bias_ok low after a search");
+        calibrate_on_bias(-4.2, 4.2, 90.0, periods);
+
+        // en low with bias_ok high
         en = 1'b0;
         #1;
-        check_reset_state("before the first clock edge");
-        watch_unknowns = 1'b1;
+        check_reset_state("right after en falls");
         repeat (4) @(posedge clk);
         #1;
         check_reset_state("with en low");
