@@ -34,6 +34,16 @@ spre1 c1 pre1 prec 0 preset
 spre2 c2 pre2 prec 0 preset
 spress xreg.ss press prec 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+
+* bias_ok timer and input-level detector preset, let go with the rails
+* the timer full and the detector above its trip, so that bias_ok is high from the start in either kind
+* of operating point
+vprevc prevc 0 {vdd}
+vpreuv preuv 0 0
+spvc xreg.xbias.vc prevc prec 0 preset
+spz xreg.xbias.z prevc prec 0 preset
+spuv xreg.xbias.uv preuv prec 0 preset
+spla xreg.xbias.la preuv prec 0 preset
 rl1 vo1 0 24
 rl2 vo2 0 18
 

@@ -29,6 +29,18 @@ ren ens en 50
 
 xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 
+* bias_ok timer and input-level detector preset, from sources that let go at 5 ns
+* the timer full and the detector above its trip, so that bias_ok is high from the start in either kind
+* of operating point
+vprevc prevc 0 {vdd}
+vpreuv preuv 0 0
+spvc xdut.xreg.xbias.vc prevc prec 0 preset
+spz xdut.xreg.xbias.z prevc prec 0 preset
+spuv xdut.xreg.xbias.uv preuv prec 0 preset
+spla xdut.xreg.xbias.la preuv prec 0 preset
+vprec prec 0 pwl(0 1 4n 1 5n 0)
+.model preset sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+
 .save v(ready) v(vin) v(vddl) v(xdut.xreg.hs_on) i(vmin) i(vmdl)
 .ic v(xdut.xreg.bst1)={vdd} v(xdut.xreg.bst2)={vdd}
 .tran 1n 6u

@@ -44,8 +44,10 @@ let e12 = (e1 + e2 + abs(e1 - e2))/2
 let emax = (e12 + e3 + abs(e12 - e3))/2
 meas tran tin_slow when emax=0.1 cross=last
 meas tran vfull find v(vsrc) at=1.04m
+set full = "$&vfull"
 let okhalf = v(bias_ok) - v(vddl)/2
 meas tran tok_slow when okhalf=0 rise=1
+meas tran bias_ok_vin_v find v(vin) when okhalf=0 rise=1
 * entering the band before VIN reaches 2.9 V counts as zero
 let late = (tin_slow - t29_slow)*1e6
 let settle_slow_us = (late + abs(late))/2
@@ -53,8 +55,14 @@ let bias_ok_slow_us = (tok_slow - t29_slow)*1e6
 echo "settle_us = $&settle_slow_us"
 echo "bias_ok_slow_us = $&bias_ok_slow_us"
 
+* slow fall from the full input to 2 v
+alter @VRAMP[pwl] = [ 0 $full 20u $full 1.02m 2 ]
+tran 2u 1.02m
+let okhalf = v(bias_ok) - v(vddl)/2
+meas tran bias_ok_off_vin_v find v(vin) when okhalf=0 fall=1
+
 * fast step, 10 ns at the source
-alter @VRAMP[pwl] = [ 0 0 1u 0 1.01u $&vfull ]
+alter @VRAMP[pwl] = [ 0 0 1u 0 1.01u $full ]
 tran 10n 41u
 meas tran t29_fast when v(vin)=2.9 rise=1
 meas tran i1_fast find i(vm1) at=41u
@@ -73,5 +81,6 @@ let settle_fast_us = (late + abs(late))/2
 let bias_ok_fast_us = (tok_fast - t29_fast)*1e6
 echo "settle_us = $&settle_fast_us"
 echo "bias_ok_fast_us = $&bias_ok_fast_us"
+rusage all
 .endc
 .end

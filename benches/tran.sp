@@ -36,6 +36,16 @@ spre1 c1 pre1 prec 0 preset
 spre2 c2 pre2 prec 0 preset
 .model preset sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
 
+* bias_ok timer and input-level detector preset, let go with the rails
+* the timer full and the detector above its trip, so that bias_ok is high from the start in either kind
+* of operating point
+vprevc prevc 0 {vdd}
+vpreuv preuv 0 0
+spvc xdut.xreg.xbias.vc prevc prec 0 preset
+spz xdut.xreg.xbias.z prevc prec 0 preset
+spuv xdut.xreg.xbias.uv preuv prec 0 preset
+spla xdut.xreg.xbias.la preuv prec 0 preset
+
 * loads, 10 ns edges
 vl1 vo1 l1 0
 il1 l1 0 pwl(0 5m 12u 5m 12.01u 50m)

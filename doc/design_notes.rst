@@ -150,3 +150,9 @@ Converter, second cut
 - **Input-stage stress at 3.6 V.** The input_stage bench's stress figure is set by HS drain-source in the two dead times, where LX1 fell to -0.37 to -0.96 V before LS conducted, and at 3.6 V also by every LS conduction, in which LX1 sits at -I R_LS and leaves HS drain-source and LS gate-drain at 3.62 V. Two attempts shortened the dead times, first by taking each enable from the pull-down edge of its latch with 2.5 times wider sensing pairs, then with about 25 fF on each latch node and a hold and a keeper in the LS enable. They met 3.0 V at every corner (3.14 to 3.50 V) but left 3.67 to 3.73 V at 3.6 V, and LS then overlapped the end of the LX1 fall at 3.6 V, which cost 2.6 mW in the stage bench and about 1 mW at typical 3.3 V. They were not taken into the product. A single hv device from VIN to LX1 cannot meet the row at 3.6 V, which needs a driver rail below VIN and a cascoded HS.
 - **Gate-source minimum read on the turn-on edge.** The converter run gave 2.365 V at fast, 3.0 V against 2.581 V from the boot bench. The converter measurement started each conduction at the first sample where the gate had reached 90% of BST - LX2, which at 2.62 V of CB is 2.36 V by construction, while the boot bench starts 3 ns after that point. Both now judge from 3 ns after the gate reaches 90%, and the same waveform gives 2.591 V.
 - **Inrush run stopped at a handover.** With the 10 uA comparator tail (comparator current over its budget, above) the inrush run at typical 3.3 V stopped at 0.964 us with "timestep too small", 6.6 ns after a turn-2 handover from S1 to S2 that carried 0.177 A, while the floating drivers were switching. It is the same failure as the ground-phase ends, on the first steps of a switching cascade that no source schedules.
+
+Bias and calibration reset, third cut
+-------------------------------------
+
+- **BIAS_OK at about 1 V of input.** The timer charged from the bias reference alone, so with EN held high through a 1 ms input ramp the search trimmed comparators that had no headroom. The input-level detector of the second cut (a divider of VIN against a bandgap pair of eight npn13G2 pairs, 0.1 V of hysteresis) again holds the timer empty until VIN is near 2.8 V. BIAS_OK rises at 2.788 to 2.848 V on the 1 ms ramp and falls at 2.688 to 2.693 V on a 1 ms fall (start-up bench, typical 3.3 V and slow and fast at 3.0 and 3.6 V). A second flag, pulled up from the reference and down by an hv NMOS on VDDL, empties the timer while VDDL is absent, so BIAS_OK comes one timer delay after the later of the two supplies.
+- **Reset missed before the first clock edge.** With EN and BIAS_OK given their values in their declarations, Icarus applied them without an event, the asynchronous reset saw no falling edge, and every output stayed unknown until the first rising clock edge. The testbench now drives both inputs from its initial block at t = 0, which Icarus schedules as an event, and the outputs are at their reset values before the first edge.
