@@ -24,7 +24,7 @@ vps inps 0 0.9
 rps inps inp 1k
 
 * rail 2 input, swept up and down once calibration is over
-vns inns 0 pwl(0 0.86 130u 0.86 134u 0.94 138u 0.86)
+vns inns 0 pwl(0 0.88 120u 0.88 124u 0.92 128u 0.88)
 rns inns inn 1k
 
 * clock from the logic supply
@@ -45,9 +45,9 @@ cout out 0 10f
 .control
 
 * input ramp with the logic supply up
-tran 2n 139u
+tran 10n 129u
 meas tran level find v(vddl) at=10u
-meas tran full find v(vsrc) at=139u
+meas tran full find v(vsrc) at=119u
 set logic = "$&level"
 let half = v(vddl)/2
 let okhalf = v(bias_ok) - half
@@ -57,14 +57,14 @@ meas tran bias_ok_vin_v find v(vin) when okhalf=0 rise=1
 meas tran cal_vin_v find v(vin) when calhalf=0 rise=1
 meas tran tready when readyhalf=0 rise=1
 meas tran ready_vin_v find v(vin) when readyhalf=0 rise=1
-meas tran after_up find v(inn) when v(out)=0.6 fall=1 from=130u to=134u
-meas tran after_down find v(inn) when v(out)=0.6 rise=1 from=134u to=138u
-meas tran after_ref find v(inp) at=134u
-meas tran bit4 find v(t4) at=129u
-meas tran bit3 find v(t3) at=129u
-meas tran bit2 find v(t2) at=129u
-meas tran bit1 find v(t1) at=129u
-meas tran bit0 find v(t0) at=129u
+meas tran after_up find v(inn) when v(out)=0.6 fall=1 from=120u to=124u
+meas tran after_down find v(inn) when v(out)=0.6 rise=1 from=124u to=128u
+meas tran after_ref find v(inp) at=124u
+meas tran bit4 find v(t4) at=119u
+meas tran bit3 find v(t3) at=119u
+meas tran bit2 find v(t2) at=119u
+meas tran bit1 find v(t1) at=119u
+meas tran bit0 find v(t0) at=119u
 let ready_us = tready*1e6
 let offset_trimmed_mv = 1e3*abs((after_up + after_down)/2 - after_ref)
 let hysteresis_mv = 1e3*(after_up - after_down)
@@ -77,7 +77,7 @@ echo "trim_code = $&trim_code"
 * vddl rising 20 us after the input, en with it
 alter @vramp[pwl] = [ 0 0 1u 0 1.01u $&full ]
 alter @vdl[pwl] = [ 0 0 20u 0 21u $logic ]
-tran 2n 42u
+tran 10n 42u
 let half = $logic/2
 let logichalf = v(vddl) - half
 let okhalf = v(bias_ok) - half

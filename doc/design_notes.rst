@@ -156,3 +156,4 @@ Bias and calibration reset, third cut
 
 - **BIAS_OK at about 1 V of input.** The timer charged from the bias reference alone, so with EN held high through a 1 ms input ramp the search trimmed comparators that had no headroom. The input-level detector of the second cut (a divider of VIN against a bandgap pair of eight npn13G2 pairs, 0.1 V of hysteresis) again holds the timer empty until VIN is near 2.8 V. BIAS_OK rises at 2.788 to 2.848 V on the 1 ms ramp and falls at 2.688 to 2.693 V on a 1 ms fall (start-up bench, typical 3.3 V and slow and fast at 3.0 and 3.6 V). A second flag, pulled up from the reference and down by an hv NMOS on VDDL, empties the timer while VDDL is absent, so BIAS_OK comes one timer delay after the later of the two supplies.
 - **Reset missed before the first clock edge.** With EN and BIAS_OK given their values in their declarations, Icarus applied them without an event, the asynchronous reset saw no falling edge, and every output stayed unknown until the first rising clock edge. The testbench now drives both inputs from its initial block at t = 0, which Icarus schedules as an event, and the outputs are at their reset values before the first edge.
+- **Operating point of the park start at slow.** With the 1e12 ohm shunt on every node, the park start at ss, -40 C and 3.0 V failed its operating point in gmin and source stepping and then in the transient fallback, before the detector went in. With the detector, and with the timer and detector nodes held by sources that let go at 5 ns, the DC solution of the inrush start converges by dynamic gmin stepping at 3.0 and 3.6 V. The park start at 3.0 V still fails in DC and succeeds in the transient fallback, and at 3.6 V it fails in both. A 1e10 ohm shunt made the park start at 3.0 V fail in both as well, so the shunt is not the cause. The park DC solution at 3.6 V converges by dynamic gmin stepping with both rails preset at 0.3 V or 24 mV above target at the comparators, and fails with 6 or 12 mV, also with H1 and H2 held low, so the failure follows the comparators' inputs near their thresholds and not the bias. The park start stays open at slow 3.6 V.
