@@ -157,4 +157,4 @@ Bias and calibration reset, third cut
 - **BIAS_OK at about 1 V of input.** The timer charged from the bias reference alone, so with EN held high through a 1 ms input ramp the search trimmed comparators that had no headroom. The input-level detector of the second cut (a divider of VIN against a bandgap pair of eight npn13G2 pairs, 0.1 V of hysteresis) again holds the timer empty until VIN is near 2.8 V. BIAS_OK rises at 2.788 to 2.848 V on the 1 ms ramp and falls at 2.688 to 2.693 V on a 1 ms fall (start-up bench, typical 3.3 V and slow and fast at 3.0 and 3.6 V). A second flag, pulled up from the reference and down by an hv NMOS on VDDL, empties the timer while VDDL is absent, so BIAS_OK comes one timer delay after the later of the two supplies.
 - **Reset missed before the first clock edge.** With EN and BIAS_OK given their values in their declarations, Icarus applied them without an event, the asynchronous reset saw no falling edge, and every output stayed unknown until the first rising clock edge. The testbench now drives both inputs from its initial block at t = 0, which Icarus schedules as an event, and the outputs are at their reset values before the first edge.
 - **Operating point of the park start at slow.** With the 1e12 ohm shunt on every node, the park start at ss, -40 C and 3.0 V failed its operating point in gmin and source stepping and then in the transient fallback, before the detector went in. With the detector, and with the timer and detector nodes held by sources that let go at 5 ns, the DC solution of the inrush start converges by dynamic gmin stepping at 3.0 and 3.6 V. The park start at 3.0 V still fails in DC and succeeds in the transient fallback, and at 3.6 V it fails in both. A 1e10 ohm shunt made the park start at 3.0 V fail in both as well, so the shunt is not the cause. The park DC solution at 3.6 V converges by dynamic gmin stepping with both rails preset at 0.3 V or 24 mV above target at the comparators, and fails with 6 or 12 mV, also with H1 and H2 held low, so the failure follows the comparators' inputs near their thresholds and not the bias. The park start stays open at slow 3.6 V.
-- **Enable-ramp bench past its time.** The bench ran the 129 us input ramp and the 42 us late-VDDL case in one deck, with the 8 MHz clock throughout, at reltol = 1e-4 and a 10 ns print step, which is also ngspice's largest step. It took about 75 time points a clock period, nearly all of them at the two clock edges, where every corner of the clock source cuts the step to a tenth and the step then only doubles, so the typical run did not finish in ten minutes. At the default reltol and a 100 ns largest step it took 46 points a period, but stopped with timestep too small at 126.06 us, on the step across the comparator's rising trip in the offset sweep. A run at reltol = 1e-4 with chgtol = 1e-13 C stopped at the same step, since the truncation test scales chgtol by reltol and the charge floor was the same. The benches now keep reltol = 1e-4 for Newton and set chgtol = 1e-12 C, and keep the 10 ns largest step so that no step spans a comparator trip. That leaves about 38 points a period and 3.1 iterations a point. Against a run at the default chgtol and a 100 ns largest step the trimmed offset at typical moved from 1.063 to 1.070 mV. The late-VDDL case is a bench of its own (late_vddl), so the two cases run side by side. The ramp bench now takes 236 s of one core at typical and 248 s at slow, and the late-VDDL bench 72 s and 84 s. At slow the operating point of both, at zero input, comes from ngspice's transient fallback.
+- **Enable-ramp bench past its time.** The bench ran the 129 us input ramp and the 42 us late-VDDL case in one deck, with the 8 MHz clock throughout, at reltol = 1e-4 and a 10 ns print step, which is also ngspice's largest step. It took about 75 time points a clock period, nearly all of them at the two clock edges, where every corner of the clock source cuts the step to a tenth and the step then only doubles, so the typical run did not finish in ten minutes. At the default reltol and a 100 ns largest step it took 46 points a period, but stopped with timestep too small at 126.06 us, on the step across the comparator's rising trip in the offset sweep. A run at reltol = 1e-4 with chgtol = 1e-13 C stopped at the same step, since the truncation test scales chgtol by reltol and the charge floor was the same. The benches now keep reltol = 1e-4 for Newton and set chgtol = 1e-12 C, and keep the 10 ns largest step so that no step spans a comparator trip. That leaves about 38 points a period and 3.1 iterations a point. Against a run at the default chgtol and a 100 ns largest step the trimmed offset at typical moved from 1.063 to 1.070 mV. The late-VDDL case is a bench of its own (late_vddl), so the two cases run side by side. The ramp bench now takes 236, 248 and 253 s of one core at typical, slow and fast, and the late-VDDL bench 72, 84 and 77 s, on a shared machine. At slow the operating point of both, at zero input, comes from ngspice's transient fallback.
