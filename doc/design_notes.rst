@@ -142,7 +142,7 @@ Converter, second cut
 - **Recharge before MG was on.** The sequencer's own bench showed RCH rising 0.2 to 0.45 ns ahead of MG_ON, because RCH followed the ground phase through one delay cell and MG_ON through four gates. RCH is now the AND of the ground phase, its delayed copy and MG_ON, which puts it 0.3 to 0.7 ns after MG_ON at every corner.
 - **Blanking through the ground phase.** ZC was blanked through G, so the sequencer could not tell at the end of G whether the inductor still carried positive current, and BLANK fell for about 1 ns at each G end before HS rose. The ZCD is now blanked only through each HS pulse and after it. The park latch is armed only by positive current seen after G, so a ZC that stays high through G cannot park the period.
 - **ZC tripped by the LX1 edge.** With the first, shorter blanking after HS, ZC fired while LX1 was still settling after LS took over and parked periods that still carried positive current. The blanking delay is now an rppd RC of 225 um, which ends 8.7 to 13.4 ns after HS turns off over the corners (sequencer bench, blank_after_hs_ns).
-- **CPU time of a converter run.** With the settings above the typical 3.3 V run finished its 200 periods in 3,828 s of one core (139,903 time points, 605,871 iterations, about 700 points a period), and after the comparator change in 4,957 s (176,390 points) on a fully loaded machine, so four to five times the 15 minutes that a converter run may take. A time point costs about 27 ms, 4.3 iterations of roughly 600 PSP devices at about 10 us each, and the static devices cost as much as the switching ones because ngspice's OSDI load has no bypass. The slow 3.0 V run took 7,660 s to reach 18.47 us. The short starts were cut from 24 to 12 periods to fit CI, and take 250 to 400 s each at typical and fast. The budget stays open (``signoff/pending``, ``converter_cpu``), and CI stops each 200-period run after 2 minutes, which the sign-off's patience factor of 3 makes 6, so that the rest of the sign-off fits its time.
+- **CPU time of a converter run.** With the settings above the typical 3.3 V run finished its 200 periods in 3,828 s of one core (139,903 time points, 605,871 iterations, about 700 points a period), and after the comparator change in 4,957 s (176,390 points) on a fully loaded machine, so four to five times the 15 minutes that a converter run may take. A time point costs about 27 ms, 4.3 iterations of roughly 600 PSP devices at about 10 us each, and the static devices cost as much as the switching ones because ngspice's OSDI load has no bypass. The slow 3.0 V run took 7,660 s to reach 18.47 us. The short starts were cut from 24 to 12 periods to fit CI, and take 250 to 400 s each at typical and fast. The budget stays open (``signoff/pending``, ``converter_cpu``), and CI stops each 200-period run after 2 minutes (the sign-off's patience factor is 1 unless a configuration sets it), so that the rest of the sign-off fits its time.
 - **Converter runs far over their CPU time.** A 200-period run takes 4,100 to 5,700 s of one core at the typical and fast conditions and 11,358 to 12,644 s at slow, against 15 minutes. At typical 3.3 V a running period takes about 730 time points, two thirds of them at the rising clock edge, the end of G with its handover and the falling clock edge, and 81% of the time goes into the evaluation of 606 MOS, 287 of them in the sequencer. With ``chgtol`` at its default 1e-14 C a 10-period run took 34% less time and did not stop at three clock phases, but the 200-period run stopped at 12.69 us as H1 crossed the logic threshold while the converter was parked, and the same stop came back with ten times the iteration limit. A 5 ns maximum step on top saved 2%, and trap integration stopped all three short runs. With ``chgtol`` at 3e-15 C one 200-period run finished in 4,148 s, but its loss rest rose from 8.6 to 15.1 mW and its efficiency fell from 82.4 to 81.9%, so the energy bookkeeping was no longer trusted and the setting was not taken. Tolerances alone cannot bring the run to 15 minutes, because even 350 points a period at the present cost of a point gives about 2,500 s. The converter rows therefore have no CI figure and stand in ``signoff/pending``.
 - **Operating point at the slow corner.** At ss, -40 C and 3.0 V the operating point of the converter fails in gmin and source stepping, with or without initial conditions, a nodeset of the input-stage latches, more iterations, a larger gmin or a 1e11 ohm shunt on every node. It converges without the input stage or without both output switches, and with a 1e9 ohm shunt, which would pull the soft-start node 1% low. ngspice then falls back to its transient operating point, which drops every .ic, so the short starts began from empty rails (park at slow: 100% rail error). The park and inrush benches now preset the rails and the soft-start node from sources behind switches that open at 5 ns, which holds in either kind of operating point. Whether the transient fallback itself converges changed with the order in which Magic had written the extracted switch's capacitors, which differed from one `make core` to the next, so the extraction now sorts them by their nets. The short starts that still fail at the slow corner are listed in ``signoff/pending``.
 - **Duty ceiling at the slow corner.** In the first 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. Most of G was the RC of the timer (80 kohm rppd and 0.2 pF), which reached the inverter threshold in 9.8 ns at fast and 15.0 ns at slow, since the kit's slow corner puts the larger R and C together with -40 C. The timer is now silicided poly (11.4 kohm) with 1 pF, because its +3100 ppm/K makes R smaller in the cold and larger in the heat and cancels that spread, so the RC part takes 8.6 to 9.7 ns and G lasts 10.0 ns (fast) to 12.9 ns (slow) on the sequencer bench. HS may then conduct for up to 39.7% of the period at slow. At the crossings G is 9.5 ns (ss, -40 C, bcs), 14.5 ns (ff, 125 C, wcs) and 16.8 ns (ss, 125 C). The 200-period run at slow, 3.0 V then finished with regulating = 1: HS conducted for 38.3% of the last 3 us at 50/50 mA, the inductor current averaged 120.5 mA, the rails held within 0.366% and 0.508%, and the efficiency was 80.1% (make tran, extracted switch, 11,358 s of one core).
@@ -158,3 +158,12 @@ Bias and calibration reset, third cut
 - **Reset missed before the first clock edge.** With EN and BIAS_OK given their values in their declarations, Icarus applied them without an event, the asynchronous reset saw no falling edge, and every output stayed unknown until the first rising clock edge. The testbench now drives both inputs from its initial block at t = 0, which Icarus schedules as an event, and the outputs are at their reset values before the first edge.
 - **Operating point of the park start at slow.** With the 1e12 ohm shunt on every node, the park start at ss, -40 C and 3.0 V failed its operating point in gmin and source stepping and then in the transient fallback, before the detector went in. With the detector, and with the timer and detector nodes held by sources that let go at 5 ns, the DC solution of the inrush start converges by dynamic gmin stepping at 3.0 and 3.6 V. The park start at 3.0 V still fails in DC and succeeds in the transient fallback, and at 3.6 V it fails in both. A 1e10 ohm shunt made the park start at 3.0 V fail in both as well, so the shunt is not the cause. The park DC solution at 3.6 V converges by dynamic gmin stepping with both rails preset at 0.3 V or 24 mV above target at the comparators, and fails with 6 or 12 mV, also with H1 and H2 held low, so the failure follows the comparators' inputs near their thresholds and not the bias. The park start stays open at slow 3.6 V.
 - **Enable-ramp bench past its time.** The bench ran the 129 us input ramp and the 42 us late-VDDL case in one deck, with the 8 MHz clock throughout, at reltol = 1e-4 and a 10 ns print step, which is also ngspice's largest step. It took about 75 time points a clock period, nearly all of them at the two clock edges, where every corner of the clock source cuts the step to a tenth and the step then only doubles, so the typical run did not finish in ten minutes. At the default reltol and a 100 ns largest step it took 46 points a period, but stopped with timestep too small at 126.06 us, on the step across the comparator's rising trip in the offset sweep. A run at reltol = 1e-4 with chgtol = 1e-13 C stopped at the same step, since the truncation test scales chgtol by reltol and the charge floor was the same. The benches now keep reltol = 1e-4 for Newton and set chgtol = 1e-12 C, and keep the 10 ns largest step so that no step spans a comparator trip. That leaves about 38 points a period and 3.1 iterations a point. Against a run at the default chgtol and a 100 ns largest step the trimmed offset at typical moved from 1.063 to 1.070 mV. The late-VDDL case is a bench of its own (late_vddl), so the two cases run side by side. The ramp bench now takes 236, 248 and 253 s of one core at typical, slow and fast, and the late-VDDL bench 72, 84 and 77 s, on a shared machine. At slow the operating point of both, at zero input, comes from ngspice's transient fallback.
+
+Converter, third cut
+--------------------
+
+The runs below are 200-period make tran decks with the extracted switch at typical 3.3 V unless named otherwise, made beside five other runs on the 8-core machine, on the netlist before the input-level detector and the leaner sequencer went in.
+
+- **KLU's DC iteration.** With ``.options klu`` the DC iteration of the converter decks failed at the typical corner too, where Sparse had converged by gmin stepping. Dynamic and true gmin stepping and source stepping stopped on singular matrices at the inner node of the ground-phase timer's silicided-poly resistor, at PSP noise nodes and at a sequencer net. The 1e12 ohm shunt on every node did not cure them. ngspice then fell back to a pseudo-transient of 100 ns steps over 10 us, and from that state a 40 ns deck (maximum step 5 ns, default chgtol, no breakpoints) stopped with "timestep too small" at the first ground-phase end in 4 of 8 runs with the clock edge at 20.00 to 20.35 ns in 0.05 ns steps. With the pseudo-transient in 10 ns steps and no DC iteration before it (``optran 0 0 0 10n 10u 0``) none of the 8 stopped, and the park start at slow 3.0 and 3.6 V, whose DC iteration and default fallback had both failed with KLU, gave il_min -0.050 and -0.055 mA with both rails within 0.660%. Every converter deck and short start now takes its operating point that way. The shunt moved the soft-start figure at fast 3.6 V from 0.4905 to 0.5038 mV.
+- **Ground-phase-end stops at the default chgtol.** With KLU, chgtol at its default 1e-14 C and no forced breakpoints, the typical and slow 3.0 V runs stopped at 10.15 and 10.03 us, 8.5 and 10 ns after a rising clock edge, where RCH falls and both recharge level shifters flip. 6 us runs with a 2 and a 5 ns maximum step stopped at 2.65 and 3.90 us, 7.6 ns after an edge. With RCH held low in both switches the 40 ns deck never stopped, and with 1 fF on every node (``cshunt``) it did not stop either, while 1 fF on every net of the netlist, without the inner nodes of the devices, made its operating point fail. The PSP103 source has no ``$limit``, and ngspice 45's OSDI interface evaluates each device at the last Newton iterate with no predictor, so an iteration that diverges across a level-shifter flip leaves every shorter retry starting from the diverged point. With the breakpoints every 0.5 ns through the end of G kept, one of two typical runs (clock edges at 20.00 and 20.05 ns) stopped at 18.63 us, and the one that finished took 3,148 s (107,557 points, 377,371 iterations) and gave 82.48% against 83.33% for the tight setting, 0.85 points apart. The decks therefore keep chgtol at 1e-15 C with the breakpoints.
+- **CPU time with KLU.** At the tight setting the typical run took 4,723 s of one core, 168,597 points and 563,938 iterations, 674 points a running period and 450 a calibration period, and gave the same figures as before within the scatter of the switching pattern (rails 0.497 and 0.597%, ripple 6.30 mV, cross-regulation 4.99 mV, 83.33%). The slow 3.0 V run stopped at 15.47 us, 72 ns after an edge, after 2,803 s (97,079 points, 645,332 iterations, up to 950 points a period once rail 1 carried 50 mA), where the Sparse runs at slow had finished. On 8 us at typical KLU took 1,063 s against 1,168 s for Sparse at the same 134,405 iterations, so at typical its gain is about 9% an iteration. A converter run stays far over its 30 minutes, and CI still stops each one after 1 minute.

@@ -159,7 +159,7 @@ Review of the first cut
    * - R20
      - Seven converter runs did not fit CI.
      - medium
-     - Default reltol, a 1 ns maximum step, fewer devices in the calibration outputs (inverters for buffers). Fewer forced breakpoints (every 0.5 ns from 8.5 to 15 ns of each period) cut the time points by 5%. Not met: a 200-period converter run takes about 85 minutes of one core, and CI stops it after 1 minute (3 with the sign-off's patience) so that the rest of the sign-off fits (Design notes, Converter, second cut; ``converter_cpu`` in ``signoff/pending``).
+     - Default reltol, a 1 ns maximum step, fewer devices in the calibration outputs (inverters for buffers). Fewer forced breakpoints (every 0.5 ns from 8.5 to 15 ns of each period) cut the time points by 5%. Not met: a 200-period converter run takes about 85 minutes of one core, and CI stops it after 1 minute so that the rest of the sign-off fits (Design notes, Converter, second cut; ``converter_cpu`` in ``signoff/pending``).
      - The CPU time of every converter run, printed in its log, and the CI wall time.
    * - R21
      - The ZCD blanking glitched at each G end.
