@@ -150,3 +150,13 @@ Converter, second cut
 - **Input-stage stress at 3.6 V.** The input_stage bench's stress figure is set by HS drain-source in the two dead times, where LX1 fell to -0.37 to -0.96 V before LS conducted, and at 3.6 V also by every LS conduction, in which LX1 sits at -I R_LS and leaves HS drain-source and LS gate-drain at 3.62 V. Two attempts shortened the dead times, first by taking each enable from the pull-down edge of its latch with 2.5 times wider sensing pairs, then with about 25 fF on each latch node and a hold and a keeper in the LS enable. They met 3.0 V at every corner (3.14 to 3.50 V) but left 3.67 to 3.73 V at 3.6 V, and LS then overlapped the end of the LX1 fall at 3.6 V, which cost 2.6 mW in the stage bench and about 1 mW at typical 3.3 V. They were not taken into the product. A single hv device from VIN to LX1 cannot meet the row at 3.6 V, which needs a driver rail below VIN and a cascoded HS.
 - **Gate-source minimum read on the turn-on edge.** The converter run gave 2.365 V at fast, 3.0 V against 2.581 V from the boot bench. The converter measurement started each conduction at the first sample where the gate had reached 90% of BST - LX2, which at 2.62 V of CB is 2.36 V by construction, while the boot bench starts 3 ns after that point. Both now judge from 3 ns after the gate reaches 90%, and the same waveform gives 2.591 V.
 - **Inrush run stopped at a handover.** With the 10 uA comparator tail (comparator current over its budget, above) the inrush run at typical 3.3 V stopped at 0.964 us with "timestep too small", 6.6 ns after a turn-2 handover from S1 to S2 that carried 0.177 A, while the floating drivers were switching. It is the same failure as the ground-phase ends, on the first steps of a switching cascade that no source schedules.
+
+Phase sequencer, third cut
+--------------------------
+
+The sequencer was rebuilt from inverting gates, with the two dlhq latches replaced by a22oi latches and the AND and OR gates folded into their neighbours, which took it from 287 to 245 MOS. The entries below were found by comparing the new netlist with the previous one gate by gate under random inputs that respect the zcd (ZC low while BLANK is high and while VL is high, VL low while HS conducts), before any transistor run.
+
+- **Valley sample lost when RUN rose in turn 1.** The first valley latch was cleared while RUN was low, like the other latches. When RUN rose after the end of a G in which VL was high, the sample was gone and HS started above the valley limit. The latch is now cleared while CLK is low instead, when nothing reads it, which also settles it at an operating point with the clock low.
+- **A take at the start of G.** rst cleared the u latches one gate before it reached the take gates through the enable and blk gates, so with a rail hungry a take pulse slipped through at every G start and could flip the last-rail latch. rst now enters both take gates directly.
+- **S2 pulse when RUN fell during a conduction.** S1 and S2 read the last-rail latch, and that latch, cleared by RUN directly, moved four gates before req fell, so S2 pulsed for a few gate delays while S1 turned off. The clear now waits for req to fall.
+- **HS pulse at a take.** The hunger of the active rail was read from l and lb, which are both low for one gate while the latch flips, so a take that changed the rail in turn 1 let HS_ON pulse once before it turned on. It is now read from the inverted latch outputs, which overlap at a take.
