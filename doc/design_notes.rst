@@ -154,9 +154,10 @@ Converter, second cut
 Phase sequencer, third cut
 --------------------------
 
-The sequencer was rebuilt from inverting gates, with the two dlhq latches replaced by a22oi latches and the AND and OR gates folded into their neighbours, which took it from 287 to 245 MOS. The entries below were found by comparing the new netlist with the previous one gate by gate under random inputs that respect the zcd (ZC low while BLANK is high and while VL is high, VL low while HS conducts), before any transistor run.
+The sequencer was rebuilt from inverting gates, with the two dlhq latches replaced by a22oi latches and the AND and OR gates folded into their neighbours, which took it from 287 to 245 MOS. The first four entries below were found by comparing the new netlist with the previous one gate by gate under random inputs that respect the zcd (ZC low while BLANK is high and while VL is high, VL low while HS conducts), before any transistor run.
 
 - **Valley sample lost when RUN rose in turn 1.** The first valley latch was cleared while RUN was low, like the other latches. When RUN rose after the end of a G in which VL was high, the sample was gone and HS started above the valley limit. The latch is now cleared while CLK is low instead, when nothing reads it, which also settles it at an operating point with the clock low.
 - **A take at the start of G.** rst cleared the u latches one gate before it reached the take gates through the enable and blk gates, so with a rail hungry a take pulse slipped through at every G start and could flip the last-rail latch. rst now enters both take gates directly.
 - **S2 pulse when RUN fell during a conduction.** S1 and S2 read the last-rail latch, and that latch, cleared by RUN directly, moved four gates before req fell, so S2 pulsed for a few gate delays while S1 turned off. The clear now waits for req to fall.
 - **HS pulse at a take.** The hunger of the active rail was read from l and lb, which are both low for one gate while the latch flips, so a take that changed the rail in turn 1 let HS_ON pulse once before it turned on. It is now read from the inverted latch outputs, which overlap at a take.
+- **Operating point of the slow inrush start.** Both slow inrush runs (3.0 and 3.6 V) lose their operating point with this netlist, while both slow park runs keep theirs. Gmin and source stepping fail there as before, and ngspice's transient fallback stops with "timestep too small" on vin_pin, the node that every such stop names, after every node of the iterate has gone NaN. A transient from zero with the sources applied at once stopped at 363.7 ns with the previous and with the new sequencer alike, so it does not show where the fallback fails. With the set of the arm latch gated by rst, as in the previous netlist, the fallback converged at slow 3.0 V, but once that net had its 3 fF wire estimate both slow runs failed again, so the change was not kept. The slow inrush start stays open with the slow operating point.
