@@ -167,3 +167,14 @@ The runs below are 200-period make tran decks with the extracted switch at typic
 - **KLU's DC iteration.** With ``.options klu`` the DC iteration of the converter decks failed at the typical corner too, where Sparse had converged by gmin stepping. Dynamic and true gmin stepping and source stepping stopped on singular matrices at the inner node of the ground-phase timer's silicided-poly resistor, at PSP noise nodes and at a sequencer net. The 1e12 ohm shunt on every node did not cure them. ngspice then fell back to a pseudo-transient of 100 ns steps over 10 us, and from that state a 40 ns deck (maximum step 5 ns, default chgtol, no breakpoints) stopped with "timestep too small" at the first ground-phase end in 4 of 8 runs with the clock edge at 20.00 to 20.35 ns in 0.05 ns steps. With the pseudo-transient in 10 ns steps and no DC iteration before it (``optran 0 0 0 10n 10u 0``) none of the 8 stopped, and the park start at slow 3.0 and 3.6 V, whose DC iteration and default fallback had both failed with KLU, gave il_min -0.050 and -0.055 mA with both rails within 0.660%. Every converter deck and short start now takes its operating point that way. The shunt moved the soft-start figure at fast 3.6 V from 0.4905 to 0.5038 mV.
 - **Ground-phase-end stops at the default chgtol.** With KLU, chgtol at its default 1e-14 C and no forced breakpoints, the typical and slow 3.0 V runs stopped at 10.15 and 10.03 us, 8.5 and 10 ns after a rising clock edge, where RCH falls and both recharge level shifters flip. 6 us runs with a 2 and a 5 ns maximum step stopped at 2.65 and 3.90 us, 7.6 ns after an edge. With RCH held low in both switches the 40 ns deck never stopped, and with 1 fF on every node (``cshunt``) it did not stop either, while 1 fF on every net of the netlist, without the inner nodes of the devices, made its operating point fail. The PSP103 source has no ``$limit``, and ngspice 45's OSDI interface evaluates each device at the last Newton iterate with no predictor, so an iteration that diverges across a level-shifter flip leaves every shorter retry starting from the diverged point. With the breakpoints every 0.5 ns through the end of G kept, one of two typical runs (clock edges at 20.00 and 20.05 ns) stopped at 18.63 us, and the one that finished took 3,148 s (107,557 points, 377,371 iterations) and gave 82.48% against 83.33% for the tight setting, 0.85 points apart. The decks therefore keep chgtol at 1e-15 C with the breakpoints.
 - **CPU time with KLU.** At the tight setting the typical run took 4,723 s of one core, 168,597 points and 563,938 iterations, 674 points a running period and 450 a calibration period, and gave the same figures as before within the scatter of the switching pattern (rails 0.497 and 0.597%, ripple 6.30 mV, cross-regulation 4.99 mV, 83.33%). The slow 3.0 V run stopped at 15.47 us, 72 ns after an edge, after 2,803 s (97,079 points, 645,332 iterations, up to 950 points a period once rail 1 carried 50 mA), where the Sparse runs at slow had finished. On 8 us at typical KLU took 1,063 s against 1,168 s for Sparse at the same 134,405 iterations, so at typical its gain is about 9% an iteration. A converter run stays far over its 30 minutes, and CI still stops each one after 1 minute.
+
+Phase sequencer, third cut
+--------------------------
+
+The sequencer was rebuilt from inverting gates, with the two dlhq latches replaced by a22oi latches and the AND and OR gates folded into their neighbours, which took it from 287 to 245 MOS. The first four entries below were found by comparing the new netlist with the previous one gate by gate under random inputs that respect the zcd (ZC low while BLANK is high and while VL is high, VL low while HS conducts), before any transistor run.
+
+- **Valley sample lost when RUN rose in turn 1.** The first valley latch was cleared while RUN was low, like the other latches. When RUN rose after the end of a G in which VL was high, the sample was gone and HS started above the valley limit. The latch is now cleared while CLK is low instead, when nothing reads it, which also settles it at an operating point with the clock low.
+- **A take at the start of G.** rst cleared the u latches one gate before it reached the take gates through the enable and blk gates, so with a rail hungry a take pulse slipped through at every G start and could flip the last-rail latch. rst now enters both take gates directly.
+- **S2 pulse when RUN fell during a conduction.** S1 and S2 read the last-rail latch, and that latch, cleared by RUN directly, moved four gates before req fell, so S2 pulsed for a few gate delays while S1 turned off. The clear now waits for req to fall.
+- **HS pulse at a take.** The hunger of the active rail was read from l and lb, which are both low for one gate while the latch flips, so a take that changed the rail in turn 1 let HS_ON pulse once before it turned on. It is now read from the inverted latch outputs, which overlap at a take.
+- **Operating point of the slow inrush start.** Both slow inrush runs (3.0 and 3.6 V) lose their operating point with this netlist, while both slow park runs keep theirs. Gmin and source stepping fail there as before, and ngspice's transient fallback stops with "timestep too small" on vin_pin, the node that every such stop names, after every node of the iterate has gone NaN. A transient from zero with the sources applied at once stopped at 363.7 ns with the previous and with the new sequencer alike, so it does not show where the fallback fails. With the set of the arm latch gated by rst, as in the previous netlist, the fallback converged at slow 3.0 V, but once that net had its 3 fF wire estimate both slow runs failed again, so the change was not kept. The slow inrush start stays open with the slow operating point.
