@@ -37,11 +37,11 @@ spress xreg.ss press prec 0 preset
 
 * bias_ok timer and input-level detector preset, let go with the rails
 * the timer full and the detector above its trip, so that bias_ok is high from the start in either kind
-* of operating point
-vprevc prevc 0 {vdd}
+* of operating point. the full nodes follow vin, because a fixed source above a rising vin forward-biases
+* the pmos drain junctions on them and stopped the slow start at 3.6 v
 vpreuv preuv 0 0
-spvc xreg.xbias.vc prevc prec 0 preset
-spz xreg.xbias.z prevc prec 0 preset
+spvc xreg.xbias.vc vin prec 0 preset
+spz xreg.xbias.z vin prec 0 preset
 spuv xreg.xbias.uv preuv prec 0 preset
 spla xreg.xbias.la preuv prec 0 preset
 rl1 vo1 0 24
@@ -60,9 +60,9 @@ xreg vin 0 vddl lx1 lx2 vo1 vo2 vref clk vddl run 0 vddl 0 0 0 0 vddl 0 0 0 0 bi
 .tran 1n 1.52u
 
 .control
-* operating point from a 10 us pseudo-transient in 10 ns steps, because klu's dc iteration fails here and
-* ngspice's own fallback in 100 ns steps leaves a state whose first ground-phase end cannot be solved
-optran 0 0 0 10n 10u 0
+* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps, because
+* ngspice's own fallback in 100 ns steps fails at slow or leaves a state whose first ground-phase end cannot be solved
+optran 1 1 1 1n 1u 0
 run
 let vo1 = v(vo1)
 let vo2 = v(vo2)

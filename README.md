@@ -17,7 +17,7 @@ Drift-Trim is a dual-output single-inductor buck converter macro on IHP SG13G2. 
 
 Each 125 ns clock period starts with the ground phase, about 10 to 13 ns from the rising clock edge depending on the corner, in which MG grounds LX2, LS grounds LX1 and RCH recharges both bootstrap capacitors once MG is on. At the end of the ground phase the sequencer takes rail 1 if its comparator reports it hungry, else rail 2 if that one is hungry. With neither hungry, positive inductor current goes on into the rail served last until the zero-current detector (ZC) fires. HS conducts in the rest of the clock-high half while the active rail is hungry, unless the previous period ended in surplus or the valley-current comparator (VL, about 0.18 A through LS) read high at the end of the ground phase. A rail may start from zero or negative current only where HS follows at once, so a rail is never connected to a parked inductor. Once a period the active rail hands over to the other when the other is hungry and the active one is satisfied or the clock-low half has begun. After positive current has been seen, ZC parks the period with MG and LS on until the next clock edge.
 
-The calibration sequencer waits for BIAS_OK after EN, disables the hysteresis, ties both inputs of each comparator to the reference and runs a successive-approximation search on both trim codes, four clock periods a bit. It then asserts RUN and READY, which releases soft start. Until RUN the power stage idles in the ground state with RCH pulsing.
+BIAS_OK rises one timer delay after the bias currents have settled, VIN has passed an input-level detector near 2.8 V (0.1 V of hysteresis) and VDDL is present. The calibration sequencer is held in reset while EN or BIAS_OK is low, asserted at once and released through its two-flop synchroniser, so a power-up with EN tied high starts from a known state and a fall of BIAS_OK drops RUN and calibrates again on its return. Once released it disables the hysteresis, ties both inputs of each comparator to the reference and runs a successive-approximation search on both trim codes, four clock periods a bit. It then asserts RUN and READY, which releases soft start. Until RUN the power stage idles in the ground state with RCH pulsing.
 
 ## Results
 
@@ -57,14 +57,14 @@ The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V mak
 
 Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 70.8 degrees (ss, bcs), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). A 200-period converter run at ss, 125 C and 3.0 V with the passives at wcs regulated, but with HS at its duty ceiling of 36.8% in every period at 50/50 mA and VO1 1.79% low (make tran, extracted switch), which leaves no margin and is listed in `signoff/pending`. The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
-The converter contains 606 MOS, 287 of them in the phase sequencer.
+The converter contains 608 MOS, 245 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
 
 ## Running
 
     make tran CORNER=typ                  # the whole converter at the typical corner, about 80 minutes of one core
     make test                             # measurement tests and the calibration logic testbench
 
-`make tran CORNER=ss VIN=3.0 TEMP=125` runs one converter corner (CORNER is typ, slow or fast, or tt, ss, ff). `make boot`, `make trim`, `make iq`, `make startup`, `make trim_drift`, `make park`, `make inrush`, `make sequencer`, `make input_stage`, `make loop` and `make comparator` run the other benches the same way, `make mc` runs the trim bench over fixed-seed mismatch samples (SAMPLES=20), `make core` draws and extracts the output switch into `build/core/`, and `make signoff` runs every configuration in `signoff/`. Each run leaves its deck, log and figures in `build/sim/`.
+`make tran CORNER=ss VIN=3.0 TEMP=125` runs one converter corner (CORNER is typ, slow or fast, or tt, ss, ff). `make boot`, `make trim`, `make iq`, `make startup`, `make trim_drift`, `make park`, `make inrush`, `make sequencer`, `make input_stage`, `make loop`, `make comparator`, `make soft_start`, `make enable_ramp` and `make late_vddl` run the other benches the same way, `make mc` runs the trim bench over fixed-seed mismatch samples (SAMPLES=20), `make core` draws and extracts the output switch into `build/core/`, and `make signoff` runs every configuration in `signoff/`. Each run leaves its deck, log and figures in `build/sim/`.
 
 The project needs these tools, all present on the build machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13 (also for the d_cosim of the calibration logic), Magic with the kit's set-up (for `make core`), KLayout's Python module in `$PYTHON_EXE` (for the layout picture), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run signoff/drift_trim.toml` judges every row of the specification on the benches here. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built yet with its reason.
 
@@ -82,9 +82,9 @@ Each block is one SPICE subcircuit in `circuits/`, with the reasons for its size
 | hyst_comp | VIN VSS VDDL INP INN VREF IB CAL TRIM4..TRIM0 OUT | degenerated lv pair with hv cascodes, hysteresis, trim DAC, CAL switches |
 | divider | VO1 VSS SENSE | 3/4 divider of rhigh units |
 | zcd | VIN VSS VDDL LX1 BLANK IB ZC VL | common-gate zero-current and valley-current detectors |
-| bias | VIN VSS VDDL IB1 IB2 IB3 BIAS_OK | beta multiplier, start-up, BIAS_OK timer |
+| bias | VIN VSS VDDL IB1 IB2 IB3 BIAS_OK | beta multiplier, start-up, BIAS_OK timer, input-level detector, logic-supply flag |
 | soft_start | VIN VSS VREF VO2 EN RUN SS | 50 us RC, clear and pre-bias switches |
 | phase_seq | VDDL VSS CLK RUN H1 H2 ZC VL HS_ON LS_ON S1_ON S2_ON MG_ON RCH BLANK | control law in sg13g2 cells |
-| cal_logic | VDDL VSS CLK EN BIAS_OK H1 H2 CAL T1_4..T1_0 T2_4..T2_0 RUN READY | d_cosim of `logic/cal_seq.sv` with an sg13g2 inverter on every output |
+| cal_logic | VDDL VSS CLK EN BIAS_OK H1 H2 CAL T1_4..T1_0 T2_4..T2_0 RUN READY | d_cosim of `logic/cal_seq.sv`, held in reset while EN or BIAS_OK is low, with an sg13g2 inverter on every output |
 
 The benches are plain ngspice decks in `benches/`; the converter decks share the supplies, clock, inductor and output capacitors of `benches/board.sp`. The converter figures, the short starts and the stress figure are computed by `measure/` from the tables that the decks write. The review findings are kept in the Design review document and the failures met while building in the Design notes, both in `doc/`.
