@@ -166,3 +166,46 @@ Review of the first cut
      - low
      - The ZCD is no longer blanked in G. It is blanked through each HS pulse and 8.7 to 13.4 ns after it, and the park latch is armed only by positive current seen after G.
      - sequencer bench (row blanking_in_ground), tran.
+
+Review of the second cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The converter decks solved with Sparse 1.3.
+     - high
+     - ``.options klu`` with a 1e12 ohm shunt on every node in every converter deck and short start, none in a deck with .noise. KLU's DC iteration failed on the first netlist at typical and slow, so the decks try the DC iteration and fall back to a 1 us pseudo-transient in 1 ns steps (Design notes, Converter, third cut).
+     - Built. 8 us at typical took 1,063 s with KLU and 1,168 s with Sparse, at 134,405 and 134,451 iterations. KLU with the shunt moved the soft-start figure at fast 3.6 V by 13 uV. The DC iteration converges for the typical converter deck and the slow inrush starts, and the slow park starts start from the pseudo-transient (``slow_operating_point``).
+   * - R23
+     - The stop workarounds cost a third of the iterations.
+     - high
+     - Not removed. The stops follow a Newton attempt that diverges across a level-shifter flip, after which ngspice's OSDI interface, with no voltage limiting in PSP103 and no predictor, restarts every retry from the diverged point. The decks keep chgtol at 1e-15 C and the breakpoints through the end of G.
+     - At the default chgtol without breakpoints the typical and slow 3.0 V runs stopped at 10.15 and 10.03 us. With the breakpoints one of two typical runs stopped, and the other gave 82.48% against 83.33% at the tight setting (``converter_timestep``).
+   * - R24
+     - The whole converter cannot be judged by CI.
+     - high
+     - KLU (R22) and a sequencer of 245 MOS instead of 287 with the same law (sequencer, park and inrush rows met). The converter has 608 MOS, 634 before. A run at the tight setting still takes 4,723 s at typical, so CI stops each 200-period run after 1 minute.
+     - Not met (``converter_cpu``). The nine converter rows stay in ``signoff/pending`` with their make tran figures.
+   * - R25
+     - Calibration could run on a supply far below its range.
+     - high
+     - A bandgap input-level detector with 0.1 V of hysteresis holds the BIAS_OK timer empty below about 2.8 V, and a flag holds it empty while VDDL is absent. The converter decks preset the timer and detector nodes through switches that open at 5 ns.
+     - startup bench (rows bias_ok_rise and bias_ok_fall, 2.79 to 2.85 V and 2.69 V), enable_ramp bench with EN high through a 100 us ramp (row offset_trimmed_ramp, 1.00 to 1.07 mV), ready_us of the converter decks.
+   * - R26
+     - No margin on HS duty at the hot slow crossing.
+     - medium
+     - HS into the clock-low half, or a shorter G. A change of the control law, kept for later.
+     - make tran at ss, 125 C, 3.0 V with wcs passives (VO1 1.79% low). Listed as ``crossing_duty_margin``.
+   * - R27
+     - cal_seq had no reset unless EN fell.
+     - high
+     - cal_seq is held in reset while EN or BIAS_OK is low, asserted at once and released through its two-flop synchroniser. BIAS_OK is held low while VDDL is absent.
+     - cal_seq_tb (EN high and BIAS_OK low from t = 0 with no EN edge, BIAS_OK falling in the search and in RUN, no unknown output), late_vddl bench (row logic_reset_late_vddl).

@@ -21,7 +21,7 @@ BIAS_OK rises one timer delay after the bias currents have settled, VIN has pass
 
 ## Results
 
-Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, limited to two cores as CI is (120.5 minutes and 234.9 CPU minutes on a machine that ran three 200-period converter runs beside it, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 19 of 38 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
+Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, on the 8-core machine with an empty HOME (36.8 minutes beside two 200-period converter runs, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 23 of 42 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
 
 | figure | limit | result, worst corner | run | netlist |
 | --- | --- | --- | --- | --- |
@@ -36,18 +36,21 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | core_vgs_min of the drawn switch | at least 2.4 V | 2.581 V (fast 3.0 V) | sign-off of signoff/boot_switch.toml | extracted |
 | largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sim, boot | extracted switch |
 | largest voltage across an hv device, input stage | at most 3.6 V (project row) | 3.97 V (slow 3.6 V), not met | sign-off, input_stage | schematic |
-| comparator offset after trim, 20 samples a corner | at most 2 mV | 1.08 mV (typical) | sign-off, trim | schematic |
-| comparator offset before trim | reported | 6.19 mV (slow) | sign-off, trim | schematic |
-| offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.61 mV (slow) | sign-off, trim_drift | schematic |
+| comparator offset after trim, 20 samples a corner | at most 2 mV | 1.07 mV (slow) | sign-off, trim | schematic |
+| comparator offset before trim | reported | 5.67 mV (slow) | sign-off, trim | schematic |
+| offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.15 mV (slow) | sign-off, trim_drift | schematic |
 | phase margin of the trim reference loop | at least 45 degrees | 65.1 degrees (slow 3.6 V) | sign-off, loop | schematic |
-| bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.05 us (fast, step); BIAS_OK 4.7 to 11.6 us after the step | sign-off, startup | schematic |
-| controller quiescent current | at most 0.6 mA | 0.376 mA (typical 3.3 V) | sign-off, iq | extracted switch |
+| bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.10 us (fast, step); BIAS_OK 4.2 to 13.4 us after the step | sign-off, startup | schematic |
+| input at which BIAS_OK rises on a 1 ms ramp and falls on a 1 ms fall | 2.65 to 3.0 V and 2.55 to 3.0 V (project rows) | rises at 2.788 V (fast 3.0 V) to 2.848 V (slow 3.6 V), falls at 2.687 to 2.693 V | sign-off, startup | schematic |
+| offset after a calibration with EN held high through a 100 us input ramp | at most 2 mV (project row) | 1.07 mV (typical), READY at 86.6 to 111.5 us | sign-off, enable_ramp | schematic |
+| calibration logic in reset until BIAS_OK, VDDL rising 20 us after VIN with EN tied to it | 1 (project row) | 1 at every corner | sign-off, late_vddl | schematic |
+| controller quiescent current | at most 0.6 mA | 0.383 mA (typical 3.3 V) | sign-off, iq | extracted switch |
 | comparator delay at 5 mV overdrive | at most 20 ns (project row) | 19.3 ns (slow 3.0 V) | sign-off, comparator | schematic |
 | soft-start offset from VREF by leakage, rail 2 at -2% | at most 1 mV (project row) | 0.49 mV (fast 3.6 V) | sign-off, soft_start | schematic |
 | comparator supply current | at most 50 uA (project row) | 41.0 uA (typical 3.3 V) | sign-off, comparator | schematic |
-| ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.03 ns (fast 3.0 V) to 12.92 ns (slow 3.6 V), RCH 0.31 ns after MG_ON and 0.99 ns before its release at worst, blanking low through G at every corner | sign-off, sequencer | schematic |
-| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.042 mA (slow 3.6 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
-| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.7 mA and 214.0 mA (fast 3.6 V); 271.7 and 130.4 mA (slow 3.0 V), 261.5 and 145.6 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
+| ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.10 ns (fast 3.0 V) to 13.08 ns (slow 3.6 V), RCH 0.37 ns after MG_ON and 1.10 ns before its release at worst, blanking low through G at every corner | sign-off, sequencer | schematic |
+| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.155 mA (slow 3.0 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
+| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.5 mA and 213.6 mA (fast 3.6 V); 271.7 and 129.3 mA (slow 3.0 V), 270.1 and 152.3 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
 
 The comparator's DAC was changed after five of the seven 200-period runs, so the figures above come from this netlist at typical 3.3 V and fast 3.6 V and from the previous DAC at the other conditions, and the worst of both is given. On this netlist the runs took 5,698 s at typical 3.3 V (168,611 time points, 564,233 iterations) and 4,959 s at fast 3.6 V (151,525, 505,999). With the previous DAC they took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 12,644 s at slow 3.6 V (186,270, 628,565), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
 
