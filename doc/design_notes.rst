@@ -41,7 +41,7 @@ Phase sequencer and converter bench
 - **Converter run too slow.** With reltol = 1e-4 and the trtol that XSPICE imposes (below), one microsecond of the converter took six minutes, and the operating point fell back to a transient one. The two D flip-flops of the sequencer were replaced by latches transparent while CLK is low, which hold through turn 1, and the sequencer went from 321 to 273 MOS. With xtrtol restored the run at reltol = 1e-4 advances about 0.45 us a minute while switching (typical, one thread).
 - **KLU stopped the converter run.** With KLU the run ended at 1.9 us with a singular matrix on a trim output and "timestep too small". The converter bench uses the default sparse solver.
 - **XSPICE cut trtol to 1.** The d_cosim instance of the calibration logic makes ngspice reduce trtol to 1, which multiplies the time points. ``set xtrtol=7`` restores the usual truncation tolerance, and the transient part of a short run went from 58 s to 37 s.
-- **Latches powered up metastable.** The operating point left the last-rail latch and the park latch of the sequencer with both outputs at 0.59 V, because neither had a reset that is active while RUN is low. The park latch is now also cleared while RUN is low and the last-rail latch in every ground phase.
+- **Latches powered up metastable.** The operating point left the last-rail latch and the park latch of the sequencer with both outputs at 0.59 V, because neither had a reset that is active while RUN is low. The park latch and the last-rail latch are now also cleared while RUN is low.
 - **Timestep too small at the handover from MG.** The converter run stops at a ground-phase end, or at a mid-period handover, while inductor current flows and a rail takes over from MG: ngspice fails to converge on the first step of the switching cascade and then cuts the step until the 10 uF rail and input capacitors make the matrix ill-conditioned. The same transition passes in the boot bench and in the input-stage bench on their own. The point of failure moves with any change of the step sequence (the stop time, the maximum step, a resistor model elsewhere), so no single cause was found. Runs with reltol = 1e-4 lasted longest (to 12.07 us at typical, after the rail 1 step), against 3.4 to 3.7 us for the default reltol with steps of 1 ns and 0.5 ns. The converter bench uses reltol = 1e-4 with 1 fF on every node; runs that still stop are listed in ``signoff/pending`` with the time at which they stopped. In the whole sign-off run with these settings the typical runs stopped at 5.41, 9.78 and 18.16 us (3.0, 3.3 and 3.6 V), fast 3.0 V at 23.53 us, the slow runs reached the 85-minute limit, and the fast 3.6 V run finished with regulating = 1.
 - **iq run stopped at its first ground-phase end.** With the default reltol the iq bench stopped at 3.41 us with "timestep too small", the same failure as the converter bench. It now uses the converter bench's settings (reltol = 1e-4, 1 fF on every node) and gives 0.350 mA at typical.
 
