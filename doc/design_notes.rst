@@ -168,7 +168,7 @@ The runs below are 200-period make tran decks with the extracted switch at typic
 - **Ground-phase-end stops at the default chgtol.** With KLU, chgtol at its default 1e-14 C and no forced breakpoints, the typical and slow 3.0 V runs stopped at 10.15 and 10.03 us, 8.5 and 10 ns after a rising clock edge, where RCH falls and both recharge level shifters flip. 6 us runs with a 2 and a 5 ns maximum step stopped at 2.65 and 3.90 us, 7.6 ns after an edge. With RCH held low in both switches the 40 ns deck never stopped, and with 1 fF on every node (``cshunt``) it did not stop either, while 1 fF on every net of the netlist, without the inner nodes of the devices, made its operating point fail. The PSP103 source has no ``$limit``, and ngspice 45's OSDI interface evaluates each device at the last Newton iterate with no predictor, so an iteration that diverges across a level-shifter flip leaves every shorter retry starting from the diverged point. With the breakpoints every 0.5 ns through the end of G kept, one of two typical runs (clock edges at 20.00 and 20.05 ns) stopped at 18.63 us, and the one that finished took 3,148 s (107,557 points, 377,371 iterations) and gave 82.48% against 83.33% for the tight setting, 0.85 points apart. The decks therefore keep chgtol at 1e-15 C with the breakpoints.
 - **Operating point of the short starts with the detector and the new sequencer.** With both in, the pseudo-transient in 10 ns steps failed at its first time point at slow for park at 3.0 and 3.6 V and inrush at 3.6 V. The BIAS_OK timer node and the detector's Z node were preset from a source at the full input through 0.01 ohm switches, so while the pseudo-transient charged VIN from zero through the pin they forward-biased the drain junctions of the PMOS on them into VIN (the slow 3.6 V park run named xreg.xbias.z). The presets now follow VIN. A pseudo-transient from zero with every source at full value must also solve the charging of the 10 uF pin and rail capacitors through 50 and 10 mohm in its first step, and with 1 ns steps it still failed for inrush at slow 3.0 V, at 0.5 ns for the same run, and at 2 ns for park at slow 3.0 V. The decks now try the DC iteration first and fall back to a pseudo-transient of 1 ns steps over 1 us (``optran 1 1 1 1n 1u 0``). With that, the DC iteration converged by dynamic gmin stepping for the typical converter deck and park start and for both slow inrush starts, the slow park starts took the pseudo-transient, and the 40 ns typical deck did not stop in any of 8 runs with the clock edge at 20.00 to 20.35 ns.
 - **CPU time with KLU.** At the tight setting the typical run took 4,723 s of one core, 168,597 points and 563,938 iterations, 674 points a running period and 450 a calibration period, and gave the same figures as before within the scatter of the switching pattern (rails 0.497 and 0.597%, ripple 6.30 mV, cross-regulation 4.99 mV, 83.33%). The slow 3.0 V run stopped at 15.47 us, 72 ns after an edge, after 2,803 s (97,079 points, 645,332 iterations, up to 950 points a period once rail 1 carried 50 mA), where the Sparse runs at slow had finished. On 8 us at typical KLU took 1,063 s against 1,168 s for Sparse, at 134,405 and 134,451 iterations, so at typical its gain is about 9% an iteration. A converter run stays far over its 30 minutes, and CI still stops each one after 1 minute.
-- **Stops at the tight setting with KLU.** On the netlist of the third cut (detector, reset and leaner sequencer) the typical 3.3 V make tran run regulated from READY at 3.15 us with both rails within 0.51%, and stopped at 18.50 us, 3.4 ns before rail 2 steps to 50 mA, after 3,368 s, 106,404 points and 696,102 iterations. With KLU, two of the three 200-period runs at the tight setting stopped, where none of the seven Sparse runs of the second cut had. The runs that stopped took 6.5 to 6.9 iterations a point and those that finished 3.3 to 3.5. No Sparse run has been made on this netlist, so whether KLU itself raises the iteration count under load is open.
+- **Stops at the tight setting with KLU.** On the netlist of the third cut (detector, reset and leaner sequencer) the typical 3.3 V make tran run regulated from READY at 3.15 us with both rails within 0.51%, and stopped at 18.50 us, 3.4 ns before rail 2 steps to 50 mA, after 3,368 s, 106,404 points and 696,102 iterations. The slow 3.0 V run on the same netlist finished with regulating = 1, rails within 0.446% and 0.568% and 80.7% (5,459 s, 189,277 points, 627,640 iterations). With KLU, two of the four 200-period runs at the tight setting stopped, where none of the seven Sparse runs of the second cut had. The runs that stopped took 6.5 to 6.9 iterations a point and those that finished 3.3 to 3.5. No Sparse run has been made on this netlist, so whether KLU itself raises the iteration count under load is open.
 
 Phase sequencer, third cut
 --------------------------

@@ -21,7 +21,7 @@ BIAS_OK rises one timer delay after the bias currents have settled, VIN has pass
 
 ## Results
 
-Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, on the 8-core machine with an empty HOME (36.8 minutes beside two 200-period converter runs, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 23 of 42 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
+Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, on the 8-core machine with an empty HOME (27.9 minutes and 177 CPU minutes beside one 200-period converter run, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 23 of 42 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
 
 | figure | limit | result, worst corner | run | netlist |
 | --- | --- | --- | --- | --- |
@@ -52,7 +52,7 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.155 mA (slow 3.0 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
 | start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.5 mA and 213.6 mA (fast 3.6 V); 271.7 and 129.3 mA (slow 3.0 V), 270.1 and 152.3 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
 
-The make tran rows come from the netlists of the second cut, solved with Sparse, before the input-level detector, the calibration reset and the leaner sequencer. On the netlist documented here, solved with KLU, the typical 3.3 V run regulated from READY at 3.15 us with both rails within 0.51% and stopped at 18.50 us with "timestep too small" (`converter_timestep` in `signoff/pending`). Within the second cut, the comparator's DAC was changed after five of the seven 200-period runs, so the figures above come from this netlist at typical 3.3 V and fast 3.6 V and from the previous DAC at the other conditions, and the worst of both is given. On this netlist the runs took 5,698 s at typical 3.3 V (168,611 time points, 564,233 iterations) and 4,959 s at fast 3.6 V (151,525, 505,999). With the previous DAC they took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 12,644 s at slow 3.6 V (186,270, 628,565), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
+The make tran rows come from the netlists of the second cut, solved with Sparse, before the input-level detector, the calibration reset and the leaner sequencer. On the netlist documented here, solved with KLU, the typical 3.3 V run regulated from READY at 3.15 us with both rails within 0.51% and stopped at 18.50 us with "timestep too small" (`converter_timestep` in `signoff/pending`), and the slow 3.0 V run finished with regulating = 1, rails within 0.446% and 0.568%, ripple 7.35 mV, cross-regulation 3.10 mV, gate-source 2.667 to 2.760 V and 80.7% (5,459 s of one core, 189,277 time points, 627,640 iterations). Within the second cut, the comparator's DAC was changed after five of the seven 200-period runs, so the figures above come from this netlist at typical 3.3 V and fast 3.6 V and from the previous DAC at the other conditions, and the worst of both is given. On this netlist the runs took 5,698 s at typical 3.3 V (168,611 time points, 564,233 iterations) and 4,959 s at fast 3.6 V (151,525, 505,999). With the previous DAC they took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 12,644 s at slow 3.6 V (186,270, 628,565), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
 
 ![typical converter run](doc/tran_typ.png)
 
