@@ -35,7 +35,8 @@ cout2 c2 0 {cout}
 * its step to 1 ns. a step across such an edge that newton cannot close stops the run, because the
 * osdi devices of ngspice start each shorter retry from the failed iterate.
 .options chgtol=1e-15
-* klu, with a shunt on every node for the psp noise node that goes singular in deep cut-off at -40 c
+* klu, with a 1e12 ohm shunt that gives every node, such as a stack node between two devices in deep
+* cut-off at -40 c, a path to ground
 .options klu rshunt=1e12
 
 * breakpoints every 0.5 ns from 8.5 to 15 ns after each rising clock edge, through the end of the ground
