@@ -162,7 +162,7 @@ Bias and calibration reset, third cut
 Converter, third cut
 --------------------
 
-The runs below are 200-period make tran decks with the extracted switch at typical 3.3 V unless named otherwise, made beside five other runs on the 8-core machine, on the netlist before the input-level detector and the leaner sequencer went in.
+The runs below are 200-period make tran decks with the extracted switch at typical 3.3 V unless named otherwise, made beside other runs on the 8-core machine, on the netlist before the input-level detector and the leaner sequencer went in unless an entry names the netlist of the third cut.
 
 - **KLU's DC iteration.** With ``.options klu`` the DC iteration of the converter decks failed at the typical corner too, where Sparse had converged by gmin stepping. Dynamic and true gmin stepping and source stepping stopped on singular matrices at the inner node of the ground-phase timer's silicided-poly resistor, at PSP noise nodes and at a sequencer net. The 1e12 ohm shunt on every node did not cure them. ngspice then fell back to a pseudo-transient of 100 ns steps over 10 us, and from that state a 40 ns deck (maximum step 5 ns, default chgtol, no breakpoints) stopped with "timestep too small" at the first ground-phase end in 4 of 8 runs with the clock edge at 20.00 to 20.35 ns in 0.05 ns steps. With the pseudo-transient in 10 ns steps and no DC iteration before it (``optran 0 0 0 10n 10u 0``) none of the 8 stopped, and the park start at slow 3.0 and 3.6 V, whose DC iteration and default fallback had both failed with KLU, gave il_min -0.050 and -0.055 mA with both rails within 0.660%. The decks took their operating point that way until the detector and the new sequencer went in (next entry but one). KLU with the 1e12 ohm shunt on every node moved the soft-start figure at fast 3.6 V from 0.4905 to 0.5038 mV (soft_start bench, whose own deck has neither). On the BIAS_OK timer (about 0.1 uA) and the trim reference the shunt carries picoamperes.
 - **Ground-phase-end stops at the default chgtol.** With KLU, chgtol at its default 1e-14 C and no forced breakpoints, the typical and slow 3.0 V runs stopped at 10.15 and 10.03 us, 8.5 and 10 ns after a rising clock edge, where RCH falls and both recharge level shifters flip. 6 us runs with a 2 and a 5 ns maximum step stopped at 2.65 and 3.90 us, 7.6 ns after an edge. With RCH held low in both switches the 40 ns deck never stopped, and with 1 fF on every node (``cshunt``) it did not stop either, while 1 fF on every net of the netlist, without the inner nodes of the devices, made its operating point fail. The PSP103 source has no ``$limit``, and ngspice 45's OSDI interface evaluates each device at the last Newton iterate with no predictor, so an iteration that diverges across a level-shifter flip leaves every shorter retry starting from the diverged point. With the breakpoints every 0.5 ns through the end of G kept, one of two typical runs (clock edges at 20.00 and 20.05 ns) stopped at 18.63 us, and the one that finished took 3,148 s (107,557 points, 377,371 iterations) and gave 82.48% against 83.33% for the tight setting, 0.85 points apart. The decks therefore keep chgtol at 1e-15 C with the breakpoints.

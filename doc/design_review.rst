@@ -198,7 +198,7 @@ Review of the second cut
      - Calibration could run on a supply far below its range.
      - high
      - A bandgap input-level detector with 0.1 V of hysteresis holds the BIAS_OK timer empty below about 2.8 V, and a flag holds it empty while VDDL is absent. The converter decks preset the timer and detector nodes through switches that open at 5 ns.
-     - startup bench (rows bias_ok_rise and bias_ok_fall, 2.79 to 2.85 V and 2.69 V), enable_ramp bench with EN high through a 100 us ramp (row offset_trimmed_ramp, 1.00 to 1.07 mV), ready_us of the converter decks.
+     - startup bench (rows bias_ok_rise and bias_ok_fall, 2.79 to 2.85 V and 2.69 V), enable_ramp bench with EN high through a 100 us ramp (row offset_trimmed_ramp, 1.00 to 1.07 mV). The tran bench prints ready_us (3.15 us at typical 3.3 and slow 3.0 V in make tran on this netlist), but it is not yet a row, since CI stops the converter runs (``ready_time`` in ``signoff/pending``).
    * - R26
      - No margin on HS duty at the hot slow crossing.
      - medium
