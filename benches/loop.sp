@@ -39,8 +39,9 @@ alter vmid acmag = 0
 alter imid acmag = 1
 ac dec 40 1k 1g
 let tv = -ac1.v(x)/ac1.v(fb)
+* i(vmid) flows on into x and the rest of the injected unit into fb
 let iy = ac2.i(vmid)
-let ti = -iy/(1 - iy)
+let ti = iy/(1 - iy)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
