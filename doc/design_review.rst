@@ -150,7 +150,7 @@ Review of the first cut
      - No stability shown for the reference loop of the trim DAC.
      - medium
      - A loop-gain bench of that loop, opened at the amplifier input with voltage and current injection.
-     - Built. loop bench at every corner and at the crossed corners (row reference_loop_stability, 65.1 degrees worst, slow 3.6 V).
+     - Built. loop bench at every corner and at the crossed corners (row reference_loop_stability, 54.7 degrees worst, slow 3.6 V).
    * - R19
      - The start-up bench could not fail on a slow supply.
      - medium
@@ -209,3 +209,8 @@ Review of the second cut
      - high
      - cal_seq is held in reset while EN or BIAS_OK is low, asserted at once and released through its two-flop synchroniser. BIAS_OK is held low while VDDL is absent.
      - cal_seq_tb (EN high and BIAS_OK low from t = 0 with no EN edge, BIAS_OK falling in the search and in RUN, no unknown output), late_vddl bench (row logic_reset_late_vddl).
+   * - R28
+     - The loop bench took the current ratio with the wrong sign, so the phase margin read about 10 degrees high.
+     - medium
+     - Ratio corrected.
+     - test_loop_bench (a loop of known gain), loop bench.

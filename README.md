@@ -39,7 +39,7 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | comparator offset after trim, 20 samples a corner | at most 2 mV | 1.07 mV (slow) | sign-off, trim | schematic |
 | comparator offset before trim | reported | 5.67 mV (slow) | sign-off, trim | schematic |
 | offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.15 mV (slow) | sign-off, trim_drift | schematic |
-| phase margin of the trim reference loop | at least 45 degrees | 65.1 degrees (slow 3.6 V) | sign-off, loop | schematic |
+| phase margin of the trim reference loop | at least 45 degrees | 54.7 degrees at 5.0 MHz (slow 3.6 V) | sim, loop | schematic |
 | bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.10 us (fast, step); BIAS_OK 4.2 to 13.4 us after the step | sign-off, startup | schematic |
 | input at which BIAS_OK rises on a 1 ms ramp and falls on a 1 ms fall | 2.65 to 3.0 V and 2.55 to 3.0 V (project rows) | rises at 2.788 V (fast 3.0 V) to 2.848 V (slow 3.6 V), falls at 2.687 to 2.693 V | sign-off, startup | schematic |
 | offset after a calibration with EN held high through a 100 us input ramp | at most 2 mV (project row) | 1.07 mV (typical), READY at 86.6 to 111.5 us | sign-off, enable_ramp | schematic |
@@ -58,7 +58,7 @@ The make tran rows come from the netlists of the second cut, solved with Sparse,
 
 The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run with the previous comparator DAC. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
 
-Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 70.8 degrees (ss, bcs), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). A 200-period converter run at ss, 125 C and 3.0 V with the passives at wcs regulated, but with HS at its duty ceiling of 36.8% in every period at 50/50 mA and VO1 1.79% low (make tran, extracted switch), which leaves no margin and is listed in `signoff/pending`. The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
+Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). A 200-period converter run at ss, 125 C and 3.0 V with the passives at wcs regulated, but with HS at its duty ceiling of 36.8% in every period at 50/50 mA and VO1 1.79% low (make tran, extracted switch), which leaves no margin and is listed in `signoff/pending`. The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
 The converter contains 608 MOS, 245 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
 
