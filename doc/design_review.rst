@@ -203,7 +203,7 @@ Review of the second cut
      - No margin on HS duty at the hot slow crossing.
      - medium
      - HS into the clock-low half, or a shorter G. A change of the control law, kept for later.
-     - make tran at ss, 125 C, 3.0 V with wcs passives (VO1 1.79% low). Listed as ``crossing_duty_margin``.
+     - full_load at ss, 125 C, 3.0 V with wcs passives (row crossing_rail1, VO1 2.39% low). Not met, in ``signoff/pending``.
    * - R27
      - cal_seq had no reset unless EN fell.
      - high

@@ -67,3 +67,55 @@ def test_main_refuses_missing_and_garbled_tables(tmp_path, capsys):
     assert cases.main(["inrush", str(tmp_path)]) == 1
     assert "inrush measurement" in capsys.readouterr().err
     assert cases.main(["nokind", str(tmp_path)]) == 2
+
+
+def _full_load(vo1, vo2, on_ns=50):
+    time = np.arange(0, 6 * US, 0.5 * NS)
+    phase = (time - 20 * NS) % (125 * NS)
+    clock = np.where((time >= 20 * NS) & (phase < 62.5 * NS), 1.2, 0.0)
+    hson = np.where((time >= 20 * NS) & (phase >= 12 * NS) & (phase < (12 + on_ns) * NS), 1.2, 0.0)
+    return {"time": time, "vo1": vo1(time), "vo2": vo2(time), "run": np.where(time > 10 * NS, 1.2, 0.0),
+            "vddl": np.full_like(time, 1.2), "clk": clock, "il": np.full_like(time, 0.105), "hson": hson}
+
+
+def test_full_load_reads_drift_duty_and_the_low_rail():
+    sinking = lambda t: 1.1785 - 0.6e3 * t
+    values = cases.full_load(_full_load(sinking, lambda t: 0.9 + 0 * t))
+    assert values["v1_error_pct"] == pytest.approx((1.2 - sinking(6 * US)) / 1.2 * 100, rel=1e-4)
+    assert values["v1_drift_mv_us"] == pytest.approx(-0.6, rel=1e-3)
+    assert values["hs_duty_pct"] == pytest.approx(40.0, abs=0.1)
+    assert values["il_avg_ma"] == pytest.approx(105.0, rel=1e-6)
+    rising = cases.full_load(_full_load(lambda t: 1.1785 + 0.6e3 * t, lambda t: 0.9 + 0 * t, on_ns=30))
+    assert rising["v1_drift_mv_us"] == pytest.approx(0.6, rel=1e-3)
+    assert rising["hs_duty_pct"] == pytest.approx(24.0, abs=0.1)
+
+
+def test_full_load_skips_the_first_half_microsecond():
+    dip = lambda t: 1.2 - 0.03 * (t < 0.4 * US)
+    values = cases.full_load(_full_load(dip, lambda t: 0.9 + 0 * t))
+    assert values["v1_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("worse", ["vo1", "vo2"])
+def test_full_load_rail_errors_in_either_order(worse):
+    rails = {"vo1": lambda t: 1.2 + 0.006 + 0 * t, "vo2": lambda t: 0.9 - 0.0045 + 0 * t}
+    if worse == "vo1":
+        rails["vo1"] = lambda t: 1.2 - 0.03 + 0 * t
+    else:
+        rails["vo2"] = lambda t: 0.9 + 0.0225 + 0 * t
+    values = cases.full_load(_full_load(**rails))
+    assert values["v1_error_pct"] == pytest.approx(2.5 if worse == "vo1" else 0.5, rel=1e-6)
+    assert values["v2_error_pct"] == pytest.approx(2.5 if worse == "vo2" else 0.5, rel=1e-6)
+
+
+def test_full_load_needs_run_and_whole_periods(tmp_path):
+    table = _full_load(lambda t: 1.2 + 0 * t, lambda t: 0.9 + 0 * t)
+    table["run"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveformError):
+        cases.full_load(table)
+    table = _full_load(lambda t: 1.2 + 0 * t, lambda t: 0.9 + 0 * t)
+    table["clk"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveformError):
+        cases.full_load(table)
+    (tmp_path / "full_load.txt").write_text("time vo1 vo2 run vddl clk il\n0 1 1 0 1.2 0 0\n1e-9 1 1 0 1.2 0 0\n")
+    assert cases.main(["full_load", str(tmp_path)]) == 1

@@ -58,7 +58,7 @@ The make tran rows come from the netlists of the second cut, solved with Sparse,
 
 The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run with the previous comparator DAC. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
 
-Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). A 200-period converter run at ss, 125 C and 3.0 V with the passives at wcs regulated, but with HS at its duty ceiling of 36.8% in every period at 50/50 mA and VO1 1.79% low (make tran, extracted switch), which leaves no margin and is listed in `signoff/pending`. The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
+Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, HS is capped at 36.8% of the period, and with both rails at 50 mA VO1 leaves its 2%: 2.39% low and still falling 3 us after the converter took both loads (sim, full_load, extracted switch; row crossing_rail1, in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
 The converter contains 608 MOS, 245 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
 
