@@ -19,7 +19,7 @@ signoff_corner = $(or $(corner_$(CORNER)),$(error CORNER is one of typ tt slow s
 at = --at vdd=$(or $(VIN),$(vin_$(signoff_corner)))$(if $(TEMP), --at temp=$(TEMP))
 out = build/sim/$(1)-$(signoff_corner)$(if $(VIN),-$(VIN))$(if $(TEMP),-$(TEMP)C)
 
-.PHONY: all build test tran boot trim iq startup trim_drift park inrush sequencer input_stage loop comparator soft_start enable_ramp late_vddl mc signoff clean core
+.PHONY: all build test tran boot trim iq startup trim_drift park inrush full_load sequencer input_stage loop comparator soft_start enable_ramp late_vddl mc signoff clean core
 
 all: build
 
@@ -37,7 +37,7 @@ test: build build/cal_seq_tb.vvp
 	vvp -n build/cal_seq_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
-boot trim iq startup trim_drift park inrush sequencer input_stage loop comparator soft_start enable_ramp late_vddl: build
+boot trim iq startup trim_drift park inrush full_load sequencer input_stage loop comparator soft_start enable_ramp late_vddl: build
 	signoff sim $(CONFIG) $@ --corner $(signoff_corner) $(at) --out $(call out,$@)
 
 # the sign-off stops a 200-period run after 2 minutes, so the whole run takes a copy of the configuration

@@ -39,7 +39,14 @@ cout2 c2 0 {cout}
 * cut-off at -40 c, a path to ground
 .options klu rshunt=1e12
 
-* breakpoints every 0.5 ns from 8.5 to 15 ns after each rising clock edge, through the end of the ground
-* phase at every corner. they carry no signal and only hold the step short where the handovers start.
-vsteps steps 0 pwl(0 0 {clock_delay} 0 {clock_delay+8.5n} 0 {clock_delay+9n} 0 {clock_delay+9.5n} 0 {clock_delay+10n} 0 {clock_delay+10.5n} 0 {clock_delay+11n} 0 {clock_delay+11.5n} 0 {clock_delay+12n} 0 {clock_delay+12.5n} 0 {clock_delay+13n} 0 {clock_delay+13.5n} 0 {clock_delay+14n} 0 {clock_delay+14.5n} 0 {clock_delay+15n} 0 {clock_delay+125n} 0) r={clock_delay}
+* breakpoints every 0.5 ns from 8.5 to 15 ns after each clock edge, through the end of the ground phase
+* and the start of turn 2 at every corner. they carry no signal and only hold the step short where the
+* handovers start.
+vsteps steps 0 pwl(0 0 {clock_delay} 0 {clock_delay+8.5n} 0 {clock_delay+9n} 0 {clock_delay+9.5n} 0
++ {clock_delay+10n} 0 {clock_delay+10.5n} 0 {clock_delay+11n} 0 {clock_delay+11.5n} 0 {clock_delay+12n} 0
++ {clock_delay+12.5n} 0 {clock_delay+13n} 0 {clock_delay+13.5n} 0 {clock_delay+14n} 0 {clock_delay+14.5n} 0
++ {clock_delay+15n} 0 {clock_delay+71n} 0 {clock_delay+71.5n} 0 {clock_delay+72n} 0 {clock_delay+72.5n} 0
++ {clock_delay+73n} 0 {clock_delay+73.5n} 0 {clock_delay+74n} 0 {clock_delay+74.5n} 0 {clock_delay+75n} 0
++ {clock_delay+75.5n} 0 {clock_delay+76n} 0 {clock_delay+76.5n} 0 {clock_delay+77n} 0 {clock_delay+77.5n} 0
++ {clock_delay+125n} 0) r={clock_delay}
 rsteps steps 0 1meg

@@ -58,8 +58,9 @@ xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 .tran 1n 6.2u
 
 .control
-* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps
-optran 1 1 1 1n 1u 0
+* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps with the
+* supplies ramped over its first 100 ns
+optran 1 1 1 1n 1u 100n
 run
 let vo1 = v(vo1)
 let vo2 = v(vo2)

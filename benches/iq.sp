@@ -46,9 +46,11 @@ vprec prec 0 pwl(0 1 4n 1 5n 0)
 .tran 1n 6u
 
 .control
-* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps, because
-* ngspice's own fallback in 100 ns steps fails at slow or leaves a state whose first ground-phase end cannot be solved
-optran 1 1 1 1n 1u 0
+* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps with the
+* supplies ramped over its first 100 ns, because ngspice's own fallback in 100 ns steps fails at slow or
+* leaves a state whose first ground-phase end cannot be solved, and one with the supplies at full value
+* from its first step failed at slow on a singular timer resistor
+optran 1 1 1 1n 1u 100n
 run
 meas tran ready_us when v(ready)=0.6 rise=1
 meas tran ivin avg i(vmin) from=4.520u to=5.895u

@@ -81,7 +81,9 @@ foreach period 2 3
     let rch_tail_ns = tail
   end
 end
+meas tran hs_up when v(hs_on)=$&half rise=1
 meas tran hs_down when v(hs_on)=$&half fall=1
+let hs_ceiling_pct = (hs_down - hs_up)/125n*100
 meas tran blank_down when v(blank)=$&half fall=1 from=$&hs_down
 let blank_after_hs_ns = (blank_down - hs_down)*1e9
 meas tran blank_in_ground max v(blank) from=150n to=153n
@@ -91,5 +93,6 @@ echo "rch_lead_ns = $&rch_lead_ns"
 echo "rch_tail_ns = $&rch_tail_ns"
 echo "blank_low_in_ground = $&blank_low_in_ground"
 echo "blank_after_hs_ns = $&blank_after_hs_ns"
+echo "hs_ceiling_pct = $&hs_ceiling_pct"
 .endc
 .end

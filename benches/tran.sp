@@ -62,9 +62,11 @@ xdut vin 0 vddl lx1 lx2 vo1 vo2 vref clk en ready drift_trim
 .tran 1n 25u
 
 .control
-* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps, because
-* ngspice's own fallback in 100 ns steps fails at slow or leaves a state whose first ground-phase end cannot be solved
-optran 1 1 1 1n 1u 0
+* where the dc iteration fails, operating point from a 1 us pseudo-transient in 1 ns steps with the
+* supplies ramped over its first 100 ns, because ngspice's own fallback in 100 ns steps fails at slow or
+* leaves a state whose first ground-phase end cannot be solved, and one with the supplies at full value
+* from its first step failed at slow on a singular timer resistor
+optran 1 1 1 1n 1u 100n
 run
 let pin = v(vin)*i(vmin) + v(vddl)*i(vmdl)
 let pout = v(vo1)*i(vl1) + v(vo2)*i(vl2)

@@ -18,14 +18,18 @@ xrch RCH g_n gd_n mg_n VDDL VSS sg13g2_nor3_2 ; recharge only once mg is on, wid
 xrst rst g_n gd_n RUN VDDL VSS sg13g2_nand3_1
 xclr clear RUN req VDDL VSS sg13g2_nor2_1 ; waits for req, so a fall of RUN ends a conduction before l moves
 
-* turn 1 of a period without surplus
-* it starts from the delayed clock, so no sliver of HS_ON precedes g
-xturn turn1 ckb dn sur VDDL VSS sg13g2_nor3_1
+* turns
+* turn 1 runs from the end of g to one timer delay past the falling clock edge, so the high side keeps
+* half the period less a few gate delays wherever the timer is slow, as both rails at 50 ma from 3.0 v
+* need at ss and 125 c. turn 2 is the rest, with the clock and the timer both low.
+xt2_n t2_n ckb dn VDDL VSS sg13g2_nand2_1
+xt2 t2 t2_n VDDL VSS sg13g2_inv_1
+xturn turn1 dn sur VDDL VSS sg13g2_nor2_1 ; the timer, so no sliver of HS_ON precedes g
 
 * valley current sampled at the end of g
-* only turn 1 reads it, so it is cleared while the clock is low, which settles it at the operating point
+* only turn 1 reads it, so it is cleared in turn 2, which settles it at the operating point
 xvls_n vls_n g VL g_n vls VDDL VSS sg13g2_a22oi_1
-xvls vls vls_n ckb VDDL VSS sg13g2_nor2_1
+xvls vls vls_n t2 VDDL VSS sg13g2_nor2_1
 
 * rail taken this period
 xu1 u1 rst u1b VDDL VSS sg13g2_nor2_1
@@ -51,7 +55,7 @@ xidl idle H1 H2 ZC VDDL VSS sg13g2_nor3_1
 xy1 y1 u2 H2 VDDL VSS sg13g2_nand2_1
 xw1 w1_n H1 y1 l idle VDDL VSS sg13g2_a22oi_1
 xt1k take1 w1_n u1 blk rst VDDL VSS sg13g2_nor4_1
-xy2 y2 u1 ckb VDDL VSS sg13g2_nand2_1
+xy2 y2 u1 t2 VDDL VSS sg13g2_nand2_1
 xy3 y3 H1 y2 VDDL VSS sg13g2_nand2_1
 xw2 w2_n H2 y3 lb idle VDDL VSS sg13g2_a22oi_1
 xt2k take2 w2_n u2 blk rst VDDL VSS sg13g2_nor4_1
@@ -71,10 +75,10 @@ xlast1 last1 lb VDDL VSS sg13g2_inv_1
 xlast2 last2 l VDDL VSS sg13g2_inv_1
 xhun hungry_n last1 H1 last2 H2 VDDL VSS sg13g2_a22oi_1
 
-* surplus of the last period, held through turn 1
-* the clock rises ahead of ckb, so the latch closes without a hazard, and it is cleared while RUN is low
+* surplus of the last period, sampled in turn 2 and held through g and turn 1
+* t2_n rises ahead of t2, so the latch closes without a hazard, and it is cleared while RUN is low
 xsur_dn sur_dn any hungry_n pkb VDDL VSS sg13g2_nand3_1
-xsur sur ckb sur_dn CLK sur_n VDDL VSS sg13g2_a22oi_1
+xsur sur t2 sur_dn t2_n sur_n VDDL VSS sg13g2_a22oi_1
 xsur_n sur_n sur RUN VDDL VSS sg13g2_nand2_1
 
 * high side in turn 1
@@ -103,6 +107,8 @@ xbl BLANK LS_ON rc_b VDDL VSS sg13g2_nand2_1
 
 * wire estimates, 3 ff a net inside the block
 cwckb ckb VSS 3f
+cwt2_n t2_n VSS 3f
+cwt2 t2 VSS 3f
 cwdn dn VSS 3f
 cwg_n g_n VSS 3f
 cwg g VSS 3f

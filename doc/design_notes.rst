@@ -146,7 +146,6 @@ Converter, second cut
 - **Converter runs far over their CPU time.** A 200-period run takes 4,100 to 5,700 s of one core at the typical and fast conditions and 11,358 to 12,644 s at slow, against 15 minutes. At typical 3.3 V a running period takes about 730 time points, two thirds of them at the rising clock edge, the end of G with its handover and the falling clock edge, and 81% of the time goes into the evaluation of 606 MOS, 287 of them in the sequencer. With ``chgtol`` at its default 1e-14 C a 10-period run took 34% less time and did not stop at three clock phases, but the 200-period run stopped at 12.69 us as H1 crossed the logic threshold while the converter was parked, and the same stop came back with ten times the iteration limit. A 5 ns maximum step on top saved 2%, and trap integration stopped all three short runs. With ``chgtol`` at 3e-15 C one 200-period run finished in 4,148 s, but its loss rest rose from 8.6 to 15.1 mW and its efficiency fell from 82.4 to 81.9%, so the energy bookkeeping was no longer trusted and the setting was not taken. Tolerances alone cannot bring the run to 15 minutes, because even 350 points a period at the present cost of a point gives about 2,500 s. The converter rows therefore have no CI figure and stand in ``signoff/pending``.
 - **Operating point at the slow corner.** At ss, -40 C and 3.0 V the operating point of the converter fails in gmin and source stepping, with or without initial conditions, a nodeset of the input-stage latches, more iterations, a larger gmin or a 1e11 ohm shunt on every node. It converges without the input stage or without both output switches, and with a 1e9 ohm shunt, which would pull the soft-start node 1% low. ngspice then falls back to its transient operating point, which drops every .ic, so the short starts began from empty rails (park at slow: 100% rail error). The park and inrush benches now preset the rails and the soft-start node from sources behind switches that open at 5 ns, which holds in either kind of operating point. Whether the transient fallback itself converges changed with the order in which Magic had written the extracted switch's capacitors, which differed from one `make core` to the next, so the extraction now sorts them by their nets. The short starts that still fail at the slow corner are listed in ``signoff/pending``.
 - **Duty ceiling at the slow corner.** In the first 200-period run at slow, 3.0 V, HS ran to the end of the clock-high half in every period once rail 1 stepped to 50 mA (duty 0.356 from 17.9 to 18.4 us), the average inductor current reached only 36.7 mA against 55 mA of load, and VO1 fell to 1.187 V and was still falling when ngspice stopped the run at 18.47 us with "timestep too small". HS conducts only in the rest of the clock-high half after G, so its duty is at most (62.5 ns - G)/125 ns. At the slow corner G lasts 18.4 ns, which leaves 35%, while 1.2 V from 3.0 V needs 40% and the switch drops on top. Most of G was the RC of the timer (80 kohm rppd and 0.2 pF), which reached the inverter threshold in 9.8 ns at fast and 15.0 ns at slow, since the kit's slow corner puts the larger R and C together with -40 C. The timer is now silicided poly (11.4 kohm) with 1 pF, because its +3100 ppm/K makes R smaller in the cold and larger in the heat and cancels that spread, so the RC part takes 8.6 to 9.7 ns and G lasts 10.0 ns (fast) to 12.9 ns (slow) on the sequencer bench. HS may then conduct for up to 39.7% of the period at slow. At the crossings G is 9.5 ns (ss, -40 C, bcs), 14.5 ns (ff, 125 C, wcs) and 16.8 ns (ss, 125 C). The 200-period run at slow, 3.0 V then finished with regulating = 1: HS conducted for 38.3% of the last 3 us at 50/50 mA, the inductor current averaged 120.5 mA, the rails held within 0.366% and 0.508%, and the efficiency was 80.1% (make tran, extracted switch, 11,358 s of one core).
-- **Duty ceiling at the hot slow crossing.** At ss, 125 C and 3.0 V with the passives at wcs, a crossing that the specification's ranges allow, the silicided-poly timer gives its longest ground phase, 16.8 ns, so HS may conduct for at most 36.8% of the period. In the 200-period run there, HS ran at that ceiling in every period from 14 us, the average inductor current lagged the 105 mA load for several microseconds, and VO1 sagged to 1.1785 V, 1.79% below target, while rail 2 held within 0.43% (make tran, extracted switch, 5,320 s of one core). That run ended 6.5 us after the second load step with VO1 still falling. The full_load bench holds the rails at 1.1785 and 0.9027 V through calibration with both loads at 50 mA and lets them go at RUN: VO1 fell by 1.1 mV/us and was 2.39% low and still falling 3 us later, with HS at 37.0% and the inductor current at 102 mA against 105 mA of load (sim, full_load, extracted switch, 1,025 s of one core, 41,461 time points), so VO1 leaves its 2% at this crossing. A shorter ground phase can take about 1.5 ns, since the shortest G at any crossing is 9.5 ns against the 8 ns floor. The full mend lets HS continue into the clock-low half, which is a change of the control law. The case stands in ``signoff/pending``.
 - **Input-stage stress at 3.6 V.** The input_stage bench's stress figure is set by HS drain-source in the two dead times, where LX1 fell to -0.37 to -0.96 V before LS conducted, and at 3.6 V also by every LS conduction, in which LX1 sits at -I R_LS and leaves HS drain-source and LS gate-drain at 3.62 V. Two attempts shortened the dead times, first by taking each enable from the pull-down edge of its latch with 2.5 times wider sensing pairs, then with about 25 fF on each latch node and a hold and a keeper in the LS enable. They met 3.0 V at every corner (3.14 to 3.50 V) but left 3.67 to 3.73 V at 3.6 V, and LS then overlapped the end of the LX1 fall at 3.6 V, which cost 2.6 mW in the stage bench and about 1 mW at typical 3.3 V. They were not taken into the product. A single hv device from VIN to LX1 cannot meet the row at 3.6 V, which needs a driver rail below VIN and a cascoded HS.
 - **Gate-source minimum read on the turn-on edge.** The converter run gave 2.365 V at fast, 3.0 V against 2.581 V from the boot bench. The converter measurement started each conduction at the first sample where the gate had reached 90% of BST - LX2, which at 2.62 V of CB is 2.36 V by construction, while the boot bench starts 3 ns after that point. Both now judge from 3 ns after the gate reaches 90%, and the same waveform gives 2.591 V.
 - **Inrush run stopped at a handover.** With the 10 uA comparator tail (comparator current over its budget, above) the inrush run at typical 3.3 V stopped at 0.964 us with "timestep too small", 6.6 ns after a turn-2 handover from S1 to S2 that carried 0.177 A, while the floating drivers were switching. It is the same failure as the ground-phase ends, on the first steps of a switching cascade that no source schedules.
@@ -180,3 +179,10 @@ The sequencer was rebuilt from inverting gates, with the two dlhq latches replac
 - **S2 pulse when RUN fell during a conduction.** S1 and S2 read the last-rail latch, and that latch, cleared by RUN directly, moved four gates before req fell, so S2 pulsed for a few gate delays while S1 turned off. The clear now waits for req to fall.
 - **HS pulse at a take.** The hunger of the active rail was read from l and lb, which are both low for one gate while the latch flips, so a take that changed the rail in turn 1 let HS_ON pulse once before it turned on. It is now read from the inverted latch outputs, which overlap at a take.
 - **Operating point of the slow inrush start.** Both slow inrush runs (3.0 and 3.6 V) lose their operating point with this netlist, while both slow park runs keep theirs. Gmin and source stepping fail there as before, and ngspice's transient fallback stops with "timestep too small" on vin_pin, the node that every such stop names, after every node of the iterate has gone NaN. A transient from zero with the sources applied at once stopped at 363.7 ns with the previous and with the new sequencer alike, so it does not show where the fallback fails. With the set of the arm latch gated by rst, as in the previous netlist, the fallback converged at slow 3.0 V, but once that net had its 3 fF wire estimate both slow runs failed again, so the change was not kept. With the timer and detector presets following VIN and the DC iteration tried first (Converter, third cut), both slow inrush starts converge by dynamic gmin stepping (sign-off, 271.7 and 270.1 mA peak).
+
+Turn boundary, fourth cut
+-------------------------
+
+- **Duty ceiling at the hot slow crossing.** HS conducted only in the rest of the clock-high half after G, so its duty was at most (62.5 ns - G)/125 ns. At ss, 125 C and 3.0 V with the passives at wcs, a crossing that the specification's ranges allow, the silicided-poly timer gives its longest G, 17.0 ns, which left 36.4% at the sequencer output (sequencer bench). A 200-period run there held HS at that ceiling in every period at 50/50 mA and ended 6.5 us after the second load step with VO1 1.79% low and still falling (make tran, extracted switch, 5,320 s of one core). The full_load bench holds the rails at 1.1785 and 0.9027 V through calibration with both loads at 50 mA and lets them go at RUN. VO1 then fell by 1.1 mV/us and was 2.39% low 3 us later, with HS at 37.0% and 102 mA in the inductor for 105 mA of load (1,025 s of one core, 41,461 time points). A shorter G could have taken only about 1.5 ns, since G must stay above 8 ns where the timer is fastest. Turn 1 now ends when the timer follows the clock down instead of at the falling clock edge, and turn 2, the valley latch, the surplus latch and the handover of rail 1 follow the same boundary (two gates, 245 to 249 MOS in the sequencer). The timer's delay then cancels between the two ends of turn 1, and HS may conduct for 47.3% of the period at that crossing and 47.3 to 49.1% over tt, ss and ff at -40 and 125 C with bcs and wcs passives (sequencer bench, hs_ceiling_pct). On the full_load bench at the same crossing VO1 rose by 2.0 mV/us from the release and stayed within 1.87% of target, with HS at 42.6% and 144 mA in the inductor (1,056 s of one core).
+- **Stops at the start of turn 2.** The handover of rail 1 to rail 2 at the start of turn 2 moved from the falling clock edge, where the clock source's breakpoints hold the step short, to 8.8 to 10.9 ns after it, an edge that no source schedules. With breakpoints after the rising edge only, the full_load bench at ss, 125 C, 3.0 V (rail 1 preset, trim code at midscale, 3 us) stopped with "timestep too small" at 1.971 us, 13.9 ns after a falling edge, in 1 of 4 runs with the clock edge at 20.00 to 20.15 ns, and 200-period runs stopped at 5.97 us at typical 3.3 V, 8.2 ns after a falling edge, and at 20.69 us at fast 3.6 V, in turn 1. The breakpoints every 0.5 ns from 8.5 to 15 ns are now placed after the falling edge too. With them none of the same 4 full_load runs stopped, nor the calibrated full_load run.
+- **Operating point of the slow park start.** With the new sequencer the park start at ss, -40 C and 3.0 V failed its DC iteration as before, and the pseudo-transient fallback then failed on a singular matrix at the inner node of the ground-phase timer's silicided-poly resistor, where the previous netlist had converged. A fallback of 2 us, of 0.5 us or of 0.5 ns steps failed alike, as did the DC iteration without gmin and source stepping. The pseudo-transient alone, or with the supplies ramped over its first 100 ns or 1 us, converged. The decks now ramp the supplies over the first 100 ns of the fallback, and the park start at slow 3.0 V converged in 5 of 5 runs with the rail 1 preset moved by -0.2 to +0.2 mV (il_min -0.135 to -0.145 mA, rails within 0.68%).

@@ -200,10 +200,10 @@ Review of the second cut
      - A bandgap input-level detector with 0.1 V of hysteresis holds the BIAS_OK timer empty below about 2.8 V, and a flag holds it empty while VDDL is absent. The converter decks preset the timer and detector nodes through switches that open at 5 ns.
      - startup bench (rows bias_ok_rise and bias_ok_fall, 2.79 to 2.85 V and 2.69 V), enable_ramp bench with EN high through a 100 us ramp (row offset_trimmed_ramp, 1.00 to 1.07 mV). The tran bench prints ready_us (3.15 us at typical 3.3 and slow 3.0 V in make tran on this netlist), but it is not yet a row, since CI stops the converter runs (``ready_time`` in ``signoff/pending``).
    * - R26
-     - No margin on HS duty at the hot slow crossing.
+     - HS duty ran out at the hot slow crossing, and VO1 fell 2.39% low at 50/50 mA.
      - medium
-     - HS into the clock-low half, or a shorter G. A change of the control law, kept for later.
-     - full_load at ss, 125 C, 3.0 V with wcs passives (row crossing_rail1, VO1 2.39% low). Not met, in ``signoff/pending``.
+     - Turn 1 ends one timer delay past the falling clock edge.
+     - full_load at ss, 125 C, 3.0 V (crossing_rail1, crossing_rail2), sequencer (high_side_ceiling).
    * - R27
      - cal_seq had no reset unless EN fell.
      - high

@@ -15,7 +15,7 @@ Drift-Trim is a dual-output single-inductor buck converter macro on IHP SG13G2. 
 
 ## Operation
 
-Each 125 ns clock period starts with the ground phase, about 10 to 13 ns from the rising clock edge depending on the corner, in which MG grounds LX2, LS grounds LX1 and RCH recharges both bootstrap capacitors once MG is on. At the end of the ground phase the sequencer takes rail 1 if its comparator reports it hungry, else rail 2 if that one is hungry. With neither hungry, positive inductor current goes on into the rail served last until the zero-current detector (ZC) fires. HS conducts in the rest of the clock-high half while the active rail is hungry, unless the previous period ended in surplus or the valley-current comparator (VL, about 0.18 A through LS) read high at the end of the ground phase. A rail may start from zero or negative current only where HS follows at once, so a rail is never connected to a parked inductor. Once a period the active rail hands over to the other when the other is hungry and the active one is satisfied or the clock-low half has begun. After positive current has been seen, ZC parks the period with MG and LS on until the next clock edge.
+Each 125 ns clock period starts with the ground phase, about 10 to 13 ns from the rising clock edge depending on the corner, in which MG grounds LX2, LS grounds LX1 and RCH recharges both bootstrap capacitors once MG is on. At the end of the ground phase the sequencer takes rail 1 if its comparator reports it hungry, else rail 2 if that one is hungry. With neither hungry, positive inductor current goes on into the rail served last until the zero-current detector (ZC) fires. Turn 1 lasts from the end of the ground phase until the ground-phase timer has followed the clock down, 8.8 to 10.9 ns after the falling clock edge at the corners, and turn 2 is the rest of the period. HS conducts in turn 1 while the active rail is hungry, unless the previous period ended in surplus or the valley-current comparator (VL, about 0.18 A through LS) read high at the end of the ground phase. Because the same timer starts and ends turn 1, HS may conduct for half the period less a few gate delays at every corner. A rail may start from zero or negative current only where HS follows at once, so a rail is never connected to a parked inductor. Once a period the active rail hands over to the other when the other is hungry and the active one is satisfied or turn 2 has begun. After positive current has been seen, ZC parks the period with MG and LS on until the next clock edge.
 
 BIAS_OK rises one timer delay after the bias currents have settled, VIN has passed an input-level detector near 2.8 V (0.1 V of hysteresis) and VDDL is present. The calibration sequencer is held in reset while EN or BIAS_OK is low, asserted at once and released through its two-flop synchroniser, so a power-up with EN tied high starts from a known state and a fall of BIAS_OK drops RUN and calibrates again on its return. Once released it disables the hysteresis, ties both inputs of each comparator to the reference and runs a successive-approximation search on both trim codes, four clock periods a bit. It then asserts RUN and READY, which releases soft start. Until RUN the power stage idles in the ground state with RCH pulsing.
 
@@ -44,13 +44,15 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | input at which BIAS_OK rises on a 1 ms ramp and falls on a 1 ms fall | 2.65 to 3.0 V and 2.55 to 3.0 V (project rows) | rises at 2.788 V (fast 3.0 V) to 2.848 V (slow 3.6 V), falls at 2.687 to 2.693 V | sign-off, startup | schematic |
 | offset after a calibration with EN held high through a 100 us input ramp | at most 2 mV (project row) | 1.07 mV (typical), READY at 86.6 to 111.5 us | sign-off, enable_ramp | schematic |
 | calibration logic in reset until BIAS_OK, VDDL rising 20 us after VIN with EN tied to it | 1 (project row) | 1 at every corner | sign-off, late_vddl | schematic |
-| controller quiescent current | at most 0.6 mA | 0.383 mA (typical 3.3 V) | sign-off, iq | extracted switch |
+| controller quiescent current | at most 0.6 mA | 0.384 mA (typical 3.3 V) | sim, iq | extracted switch |
 | comparator delay at 5 mV overdrive | at most 20 ns (project row) | 19.3 ns (slow 3.0 V) | sign-off, comparator | schematic |
 | soft-start offset from VREF by leakage, rail 2 at -2% | at most 1 mV (project row) | 0.49 mV (fast 3.6 V) | sign-off, soft_start | schematic |
 | comparator supply current | at most 50 uA (project row) | 41.0 uA (typical 3.3 V) | sign-off, comparator | schematic |
-| ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.10 ns (fast 3.0 V) to 13.08 ns (slow 3.6 V), RCH 0.37 ns after MG_ON and 1.10 ns before its release at worst, blanking low through G at every corner | sign-off, sequencer | schematic |
-| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.155 mA (slow 3.0 V), rails within 0.66% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
-| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 286.5 mA and 213.6 mA (fast 3.6 V); 271.7 and 129.3 mA (slow 3.0 V), 270.1 and 152.3 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
+| ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.16 ns (fast) to 13.32 ns (slow), RCH 0.37 ns after MG_ON and 1.10 ns before its release at worst, blanking low through G at every corner | sim, sequencer | schematic |
+| longest HS command in a period, rail 1 hungry through turn 1 | at least 45% (project row) | 48.07% (slow 3.0 V) | sim, sequencer | schematic |
+| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.145 mA (slow 3.0 V), rails within 0.661% (the preset) at every corner, no HS pulse | sim, park | extracted switch |
+| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 287.6 mA and 202.5 mA (fast 3.6 V); 271.7 and 129.4 mA (slow 3.0 V), 270.1 and 152.4 mA (slow 3.6 V) | sim, inrush | extracted switch |
+| both rails at 50 mA at ss, 125 C and 3.0 V with wcs passives, released from 1.1785 and 0.9027 V after calibration | at most 2% (project rows) | VO1 1.87% (its start), VO2 0.23%, VO1 rising by 2.0 mV/us with HS at 42.6% | sim, full_load | extracted switch |
 
 The make tran rows come from the netlists of the second cut, solved with Sparse, before the input-level detector, the calibration reset and the leaner sequencer. On the netlist documented here, solved with KLU, the typical 3.3 V run regulated from READY at 3.15 us with both rails within 0.51% and stopped at 18.50 us with "timestep too small" (`converter_timestep` in `signoff/pending`), and the slow 3.0 V run finished with regulating = 1, rails within 0.446% and 0.568%, ripple 7.35 mV, cross-regulation 3.10 mV, gate-source 2.667 to 2.760 V and 80.7% (5,459 s of one core, 189,277 time points, 627,640 iterations). Within the second cut, the comparator's DAC was changed after five of the seven 200-period runs, so the figures above come from this netlist at typical 3.3 V and fast 3.6 V and from the previous DAC at the other conditions, and the worst of both is given. On this netlist the runs took 5,698 s at typical 3.3 V (168,611 time points, 564,233 iterations) and 4,959 s at fast 3.6 V (151,525, 505,999). With the previous DAC they took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 12,644 s at slow 3.6 V (186,270, 628,565), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
 
@@ -58,16 +60,16 @@ The make tran rows come from the netlists of the second cut, solved with Sparse,
 
 The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run with the previous comparator DAC. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
 
-Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a ground phase of 9.5 ns (ss, -40 C, bcs) to 16.8 ns (ss, 125 C) with the new timer, a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, HS is capped at 36.8% of the period, and with both rails at 50 mA VO1 leaves its 2%: 2.39% low and still falling 3 us after the converter took both loads (sim, full_load, extracted switch; row crossing_rail1, in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
+Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, where G is longest, HS may conduct for 47.3% of the period, and with both rails at 50 mA VO1 rose by 2.0 mV/us from 1.79% low with HS at 42.6% (sim, full_load, rows crossing_rail1 and crossing_rail2). The sequencer bench alone, run at tt, ss and ff at -40 and 125 C with bcs and wcs passives, gave an HS ceiling of 47.3 to 49.1% and a ground phase of 6.80 ns (ff, -40 C, bcs) to 17.20 ns (ss, 125 C, wcs). Below 8 ns at ff and tt, -40 C, bcs (7.74 ns), it misses its row there (`crossing_ground_phase` in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
-The converter contains 608 MOS, 245 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
+The converter contains 612 MOS, 249 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
 
 ## Running
 
     make tran CORNER=typ                  # the whole converter at the typical corner, about 80 minutes of one core
     make test                             # measurement tests and the calibration logic testbench
 
-`make tran CORNER=ss VIN=3.0 TEMP=125` runs one converter corner (CORNER is typ, slow or fast, or tt, ss, ff). `make boot`, `make trim`, `make iq`, `make startup`, `make trim_drift`, `make park`, `make inrush`, `make sequencer`, `make input_stage`, `make loop`, `make comparator`, `make soft_start`, `make enable_ramp` and `make late_vddl` run the other benches the same way, `make mc` runs the trim bench over fixed-seed mismatch samples (SAMPLES=20), `make core` draws and extracts the output switch into `build/core/`, and `make signoff` runs every configuration in `signoff/`. Each run leaves its deck, log and figures in `build/sim/`.
+`make tran CORNER=ss VIN=3.0 TEMP=125` runs one converter corner (CORNER is typ, slow or fast, or tt, ss, ff). `make boot`, `make trim`, `make iq`, `make startup`, `make trim_drift`, `make park`, `make inrush`, `make sequencer`, `make input_stage`, `make loop`, `make comparator`, `make soft_start`, `make enable_ramp` and `make late_vddl` run the other benches the same way, `make full_load CORNER=ss VIN=3.0 TEMP=125` runs the full-load start at the crossing that its rows judge, `make mc` runs the trim bench over fixed-seed mismatch samples (SAMPLES=20), `make core` draws and extracts the output switch into `build/core/`, and `make signoff` runs every configuration in `signoff/`. Each run leaves its deck, log and figures in `build/sim/`.
 
 The project needs these tools, all present on the build machine: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13 (also for the d_cosim of the calibration logic), Magic with the kit's set-up (for `make core`), KLayout's Python module in `$PYTHON_EXE` (for the layout picture), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command. `signoff run signoff/drift_trim.toml` judges every row of the specification on the benches here. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row and part not met or not built yet with its reason.
 
