@@ -60,7 +60,7 @@ Power stage, second cut
 Losses at 50/50 mA
 ------------------
 
-The breakdown below comes from the 200-period make tran runs with the extracted switch, averaged over whole clock periods of the 50/50 mA window (``measure/losses.py``). The output delivers 105 mW. Each conduction loss is the switch's drop times the inductor current while it conducts, and the rest is what the input delivers beyond the output, the change of stored energy and the listed losses, which is gate drive, switching overlap and the controller (0.400 mA at 3.3 V, 1.3 mW). The typical and slow columns come from the runs with the silicided-poly ground-phase timer and the previous soft-start filter, the fast column from the netlist of the sign-off. At typical 3.0 V and fast 3.0 V, which are not in the table, the rest is 7.35 and 8.60 mW.
+The breakdown below comes from the 200-period make tran runs with the extracted switch, averaged over whole clock periods of the 50/50 mA window (``measure/losses.py``). The output delivers 105 mW. Each conduction loss is the switch's drop times the inductor current while it conducts, and the rest is what the input delivers beyond the output, the change of stored energy and the listed losses, which is gate drive, switching overlap and the controller (0.384 mA at 3.3 V, 1.3 mW). All three columns come from the runs of the fourth cut, the slow one from the run with the clock edge at 20.10 ns.
 
 .. list-table::
    :header-rows: 1
@@ -70,45 +70,45 @@ The breakdown below comes from the 200-period make tran runs with the extracted 
      - slow, 3.0 V, -40 C
      - fast, 3.6 V, 125 C
    * - HS conduction
-     - 2.09
-     - 3.19
-     - 1.98
+     - 2.42
+     - 2.96
+     - 2.38
    * - LS conduction
-     - 1.37
-     - 1.24
-     - 2.09
+     - 1.76
+     - 1.25
+     - 2.10
    * - LX1 dead time
-     - 0.02
-     - 0.39
+     - 0.04
+     - 0.31
      - 0.00
    * - S1 conduction
-     - 0.86
-     - 1.38
-     - 1.48
+     - 1.13
+     - 1.36
+     - 1.56
    * - S2 conduction
-     - 1.75
-     - 3.72
+     - 2.80
+     - 3.74
      - 1.51
    * - MG conduction
-     - 2.22
-     - 3.91
-     - 2.18
+     - 2.77
+     - 4.02
+     - 2.45
    * - LX2 dead time
      - 0.05
-     - 0.06
-     - 0.06
+     - 0.05
+     - 0.09
    * - inductor
-     - 5.42
-     - 4.59
-     - 5.42
+     - 4.52
+     - 4.46
+     - 5.98
    * - gate drive, overlap and controller
-     - 8.58
-     - 7.56
-     - 10.62
+     - 7.15
+     - 6.46
+     - 10.65
    * - efficiency
-     - 82.4 %
-     - 80.1 %
-     - 80.6 %
+     - 82.3 %
+     - 81.0 %
+     - 79.7 %
 
 - **Stored energy left in the rest.** The first breakdown took the rest as input less output less the listed losses, without the change of stored energy over the window, which the efficiency figure does take off. The window starts 1.5 us after the second load step, where the rails still move by about a millivolt, and 10 uF at 1.2 V holds 12 nJ a millivolt, which over a 3 us window is 4 mW. The rest then came out at -4.16 mW (typical, 3.0 V), -0.12 mW (fast, 3.6 V) and 20.2 mW (slow, 3.0 V). With the change of the inductor's and the rail capacitors' energy taken off it is 7.35 to 10.62 mW at the five conditions run, against about 8.5 mW of gate drive and controller in the budget (same make tran runs, read again from their tables).
 - **LX2 dead-time loss counted against the wrong rail.** The first breakdown took every moment without a commanded switch as conduction into VO2, so the fading channel of MG, with LX2 below VO2, came out as a gain of 0.37 mW. Below VO2 the loss is now LX2 times the current.
@@ -184,5 +184,5 @@ Turn boundary, fourth cut
 -------------------------
 
 - **Duty ceiling at the hot slow crossing.** HS conducted only in the rest of the clock-high half after G, so its duty was at most (62.5 ns - G)/125 ns. At ss, 125 C and 3.0 V with the passives at wcs, a crossing that the specification's ranges allow, the silicided-poly timer gives its longest G, 17.0 ns, which left 36.4% at the sequencer output (sequencer bench). A 200-period run there held HS at that ceiling in every period at 50/50 mA and ended 6.5 us after the second load step with VO1 1.79% low and still falling (make tran, extracted switch, 5,320 s of one core). The full_load bench holds the rails at 1.1785 and 0.9027 V through calibration with both loads at 50 mA and lets them go at RUN. VO1 then fell by 1.1 mV/us and was 2.39% low 3 us later, with HS at 37.0% and 102 mA in the inductor for 105 mA of load (1,025 s of one core, 41,461 time points). A shorter G could have taken only about 1.5 ns, since G must stay above 8 ns where the timer is fastest. Turn 1 now ends when the timer follows the clock down instead of at the falling clock edge, and turn 2, the valley latch, the surplus latch and the handover of rail 1 follow the same boundary (two gates, 245 to 249 MOS in the sequencer). The timer's delay then cancels between the two ends of turn 1, and HS may conduct for 47.3% of the period at that crossing and 47.3 to 49.1% over tt, ss and ff at -40 and 125 C with bcs and wcs passives (sequencer bench, hs_ceiling_pct). On the full_load bench at the same crossing VO1 rose by 2.0 mV/us from the release and stayed within 1.87% of target, with HS at 42.6% and 144 mA in the inductor (1,056 s of one core).
-- **Stops at the start of turn 2.** The handover of rail 1 to rail 2 at the start of turn 2 moved from the falling clock edge, where the clock source's breakpoints hold the step short, to 8.8 to 10.9 ns after it, an edge that no source schedules. With breakpoints after the rising edge only, the full_load bench at ss, 125 C, 3.0 V (rail 1 preset, trim code at midscale, 3 us) stopped with "timestep too small" at 1.971 us, 13.9 ns after a falling edge, in 1 of 4 runs with the clock edge at 20.00 to 20.15 ns, and 200-period runs stopped at 5.97 us at typical 3.3 V, 8.2 ns after a falling edge, and at 20.69 us at fast 3.6 V, in turn 1. The breakpoints every 0.5 ns from 8.5 to 15 ns are now placed after the falling edge too. With them none of the same 4 full_load runs stopped, nor the calibrated full_load run.
-- **Operating point of the slow park start.** With the new sequencer the park start at ss, -40 C and 3.0 V failed its DC iteration as before, and the pseudo-transient fallback then failed on a singular matrix at the inner node of the ground-phase timer's silicided-poly resistor, where the previous netlist had converged. A fallback of 2 us, of 0.5 us or of 0.5 ns steps failed alike, as did the DC iteration without gmin and source stepping. The pseudo-transient alone, or with the supplies ramped over its first 100 ns or 1 us, converged. The decks now ramp the supplies over the first 100 ns of the fallback, and the park start at slow 3.0 V converged in 5 of 5 runs with the rail 1 preset moved by -0.2 to +0.2 mV (il_min -0.135 to -0.145 mA, rails within 0.68%).
+- **Stops at the start of turn 2.** The handover of rail 1 to rail 2 at the start of turn 2 moved from the falling clock edge, where the clock source's breakpoints hold the step short, to 8.8 to 10.9 ns after it, an edge that no source schedules. With breakpoints after the rising edge only, the full_load bench at ss, 125 C, 3.0 V (rail 1 preset, trim code at midscale, 3 us) stopped with "timestep too small" at 1.971 us, 13.9 ns after a falling edge, in 1 of 4 runs with the clock edge at 20.00 to 20.15 ns, and 200-period runs stopped at 5.97 us at typical 3.3 V, 8.3 ns after a falling edge at the end of turn 1, and at 20.69 us at fast 3.6 V, in turn 1. The breakpoints every 0.5 ns from 8.5 to 15 ns are now placed after the falling edge too. With them none of the same 4 full_load runs stopped, nor the calibrated full_load run, and the 200-period runs finished at typical 3.3 V and fast 3.6 V. Of four slow 3.0 V runs with the clock edge at 20.00 to 20.15 ns, two finished and two stopped, at 22.95 us as ZC parked a period in turn 1 and at 12.14 us while the converter was parked after the rail 1 step, the two kinds of stop that the earlier netlists had shown. The runs that stopped took 6.3 and 6.5 iterations a time point, those that finished 3.2 to 3.3.
+- **Operating point of the slow park start.** With the new sequencer the park start at ss, -40 C and 3.0 V failed its DC iteration as before, and the pseudo-transient fallback then failed on a singular matrix at the inner node of the ground-phase timer's silicided-poly resistor, where the previous netlist had converged. A fallback of 2 us, of 0.5 us or of 0.5 ns steps failed alike, as did the DC iteration without gmin and source stepping. The pseudo-transient alone, or with the supplies ramped over its first 100 ns or 1 us, converged. The decks now ramp the supplies over the first 100 ns of the fallback, and the park start at slow 3.0 V converged in 5 of 5 runs with the rail 1 preset moved by -0.2 to +0.2 mV. The whole park run there gives il_min -0.145 mA with the rails within 0.661% (sign-off).

@@ -192,7 +192,7 @@ Review of the second cut
    * - R24
      - The whole converter cannot be judged by CI.
      - high
-     - KLU (R22) and a sequencer of 245 MOS instead of 287 with the same law (sequencer, park and inrush rows met). The converter has 608 MOS, 634 before. A run at the tight setting still takes 4,723 s at typical, so CI stops each 200-period run after 1 minute.
+     - KLU (R22) and a sequencer of 245 MOS instead of 287 with the same law (sequencer, park and inrush rows met), 249 with the turn boundary of R26. The converter has 612 MOS, 634 before. A run at the tight setting still takes 4,849 s at typical, so CI stops each 200-period run after 1 minute.
      - Not met (``converter_cpu``). The nine converter rows stay in ``signoff/pending`` with their make tran figures.
    * - R25
      - Calibration could run on a supply far below its range.

@@ -21,46 +21,46 @@ BIAS_OK rises one timer delay after the bias currents have settled, VIN has pass
 
 ## Results
 
-Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of the commit whose figures and pending list are documented here, on the 8-core machine with an empty HOME (27.9 minutes and 177 CPU minutes beside one 200-period converter run, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 23 of 42 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
+Every block is simulated from its schematic with estimated wire loads, except the output switch, which is drawn (`make core`) and whose extracted netlist every bench that contains it uses (marked extracted). Three kinds of run made the figures below. "Sign-off" is one whole run of `.ci/run` on a clean clone of 7eb9aad, whose netlists and benches are those documented here, on the 8-core machine with an empty HOME (47.1 minutes and 216 CPU minutes beside three 200-period converter runs, exit 0, boot_switch SIGNOFF PASS, drift_trim SIGNOFF OPEN with 26 of 45 rows passed and every other on the pending list). "sim" is `signoff sim` of one bench at every condition of its rows on the same netlist. "make tran" is a 200-period converter run made outside CI, because CI stops each 200-period run after 1 minute (see below). Rows that are not met stand in `signoff/pending`.
 
 | figure | limit | result, worst corner | run | netlist |
 | --- | --- | --- | --- | --- |
-| regulation at 5/5, 50/5 and 50/50 mA (regulating) | 1 | 1 at all seven conditions (typical 3.0, 3.3 and 3.6 V, slow and fast 3.0 and 3.6 V) | make tran | extracted switch |
-| rail 1 accuracy | at most 2% | 0.511% (typical 3.3 V) | make tran | extracted switch |
-| rail 2 accuracy | at most 2% | 0.591% (typical 3.3 V) | make tran | extracted switch |
-| ripple | at most 15 mV | 7.27 mV (fast 3.6 V, previous DAC); 7.04 mV (typical 3.3 V) | make tran | extracted switch |
-| cross-regulation | at most 18 mV | 5.29 mV (typical 3.3 V, previous DAC); 4.62 mV (fast 3.6 V) | make tran | extracted switch |
-| efficiency at 50/50 mA | at least 75%, stretch 85% | 82.8% (typical 3.3 V); the row is judged at typical only (Design notes, losses) | make tran | extracted switch |
-| switch gate-source in the converter, judged 3 ns after the gate settles | 2.4 to 3.6 V | 2.590 V (fast 3.0 V) to 3.291 V (slow 3.6 V), both with the previous DAC | make tran | extracted switch |
-| bootstrapped gate-source through a 125 ns conduction | 2.4 to 3.6 V | 2.581 V (fast 3.0 V) to 3.213 V (slow 3.6 V) | sim, boot | extracted switch |
+| regulation at 5/5, 50/5 and 50/50 mA (regulating) | 1 | 1 at typical 3.3 V, slow 3.0 V and fast 3.6 V (slow: two of four runs, the other two stopped) | make tran | extracted switch |
+| rail 1 accuracy | at most 2% | 0.518% (typical 3.3 V) | make tran | extracted switch |
+| rail 2 accuracy | at most 2% | 0.623% (slow 3.0 V) | make tran | extracted switch |
+| ripple | at most 15 mV | 7.03 mV (fast 3.6 V) | make tran | extracted switch |
+| cross-regulation | at most 18 mV | 5.20 mV (typical 3.3 V) | make tran | extracted switch |
+| efficiency at 50/50 mA | at least 75%, stretch 85% | 82.3% (typical 3.3 V); the row is judged at typical only (Design notes, losses) | make tran | extracted switch |
+| switch gate-source in the converter, judged 3 ns after the gate settles | 2.4 to 3.6 V | 2.683 V (slow 3.0 V) to 3.172 V (fast 3.6 V) | make tran | extracted switch |
+| bootstrapped gate-source through a 125 ns conduction | 2.4 to 3.6 V | 2.581 V (fast 3.0 V) to 3.213 V (slow 3.6 V) | sign-off, boot | extracted switch |
 | core_vgs_min of the drawn switch | at least 2.4 V | 2.581 V (fast 3.0 V) | sign-off of signoff/boot_switch.toml | extracted |
-| largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sim, boot | extracted switch |
+| largest voltage across an hv device, output switches | at most 3.6 V (project row) | 6.16 V (slow 3.6 V), not met | sign-off, boot | extracted switch |
 | largest voltage across an hv device, input stage | at most 3.6 V (project row) | 3.97 V (slow 3.6 V), not met | sign-off, input_stage | schematic |
 | comparator offset after trim, 20 samples a corner | at most 2 mV | 1.07 mV (slow) | sign-off, trim | schematic |
 | comparator offset before trim | reported | 5.67 mV (slow) | sign-off, trim | schematic |
 | offset with the code found at the other end of the temperature range, 5 samples a corner | at most 2 mV (project row) | 1.15 mV (slow) | sign-off, trim_drift | schematic |
-| phase margin of the trim reference loop | at least 45 degrees | 54.7 degrees at 5.0 MHz (slow 3.6 V) | sim, loop | schematic |
+| phase margin of the trim reference loop | at least 45 degrees | 54.7 degrees at 5.0 MHz (slow 3.6 V) | sign-off, loop | schematic |
 | bias settling after VIN reaches 2.9 V, 1 ms ramp and 10 ns step | at most 10 us | 0.10 us (fast, step); BIAS_OK 4.2 to 13.4 us after the step | sign-off, startup | schematic |
 | input at which BIAS_OK rises on a 1 ms ramp and falls on a 1 ms fall | 2.65 to 3.0 V and 2.55 to 3.0 V (project rows) | rises at 2.788 V (fast 3.0 V) to 2.848 V (slow 3.6 V), falls at 2.687 to 2.693 V | sign-off, startup | schematic |
 | offset after a calibration with EN held high through a 100 us input ramp | at most 2 mV (project row) | 1.07 mV (typical), READY at 86.6 to 111.5 us | sign-off, enable_ramp | schematic |
 | calibration logic in reset until BIAS_OK, VDDL rising 20 us after VIN with EN tied to it | 1 (project row) | 1 at every corner | sign-off, late_vddl | schematic |
-| controller quiescent current | at most 0.6 mA | 0.384 mA (typical 3.3 V) | sim, iq | extracted switch |
+| controller quiescent current | at most 0.6 mA | 0.384 mA (typical 3.3 V) | sign-off, iq | extracted switch |
 | comparator delay at 5 mV overdrive | at most 20 ns (project row) | 19.3 ns (slow 3.0 V) | sign-off, comparator | schematic |
 | soft-start offset from VREF by leakage, rail 2 at -2% | at most 1 mV (project row) | 0.49 mV (fast 3.6 V) | sign-off, soft_start | schematic |
 | comparator supply current | at most 50 uA (project row) | 41.0 uA (typical 3.3 V) | sign-off, comparator | schematic |
-| ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.16 ns (fast) to 13.32 ns (slow), RCH 0.37 ns after MG_ON and 1.10 ns before its release at worst, blanking low through G at every corner | sim, sequencer | schematic |
-| longest HS command in a period, rail 1 hungry through turn 1 | at least 45% (project row) | 48.07% (slow 3.0 V) | sim, sequencer | schematic |
-| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.145 mA (slow 3.0 V), rails within 0.661% (the preset) at every corner, no HS pulse | sim, park | extracted switch |
-| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 287.6 mA and 202.5 mA (fast 3.6 V); 271.7 and 129.4 mA (slow 3.0 V), 270.1 and 152.4 mA (slow 3.6 V) | sim, inrush | extracted switch |
-| both rails at 50 mA at ss, 125 C and 3.0 V with wcs passives, released from 1.1785 and 0.9027 V after calibration | at most 2% (project rows) | VO1 1.87% (its start), VO2 0.23%, VO1 rising by 2.0 mV/us with HS at 42.6% | sim, full_load | extracted switch |
+| ground phase, recharge inside it, blanking | at least 8 ns, RCH inside MG_ON, blanking low in G (project rows) | G 10.16 ns (fast) to 13.32 ns (slow), RCH 0.37 ns after MG_ON and 1.10 ns before its release at worst, blanking low through G at every corner | sign-off, sequencer | schematic |
+| longest HS command in a period, rail 1 hungry through turn 1 | at least 45% (project row) | 48.07% (slow 3.6 V) | sign-off, sequencer | schematic |
+| start parked at 5/5 mA, lowest inductor current and rail error | -20 mA, 2% (project rows) | -0.145 mA (slow 3.0 V), rails within 0.661% (the preset) at every corner, no HS pulse | sign-off, park | extracted switch |
+| start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 287.6 mA and 202.5 mA (fast 3.6 V); 271.7 and 129.4 mA (slow 3.0 V), 270.1 and 152.4 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
+| both rails at 50 mA at ss, 125 C and 3.0 V with wcs passives, released from 1.1785 and 0.9027 V after calibration | at most 2% (project rows) | VO1 1.87% (its start), VO2 0.23%, VO1 rising by 2.0 mV/us with HS at 42.6% | sign-off, full_load | extracted switch |
 
-The make tran rows come from the netlists of the second cut, solved with Sparse, before the input-level detector, the calibration reset and the leaner sequencer. On the netlist documented here, solved with KLU, the typical 3.3 V run regulated from READY at 3.15 us with both rails within 0.51% and stopped at 18.50 us with "timestep too small" (`converter_timestep` in `signoff/pending`), and the slow 3.0 V run finished with regulating = 1, rails within 0.446% and 0.568%, ripple 7.35 mV, cross-regulation 3.10 mV, gate-source 2.667 to 2.760 V and 80.7% (5,459 s of one core, 189,277 time points, 627,640 iterations). Within the second cut, the comparator's DAC was changed after five of the seven 200-period runs, so the figures above come from this netlist at typical 3.3 V and fast 3.6 V and from the previous DAC at the other conditions, and the worst of both is given. On this netlist the runs took 5,698 s at typical 3.3 V (168,611 time points, 564,233 iterations) and 4,959 s at fast 3.6 V (151,525, 505,999). With the previous DAC they took 5,170 s of one core at typical 3.3 V (167,801 time points, 560,539 iterations), 12,644 s at slow 3.6 V (186,270, 628,565), 4,873 s at typical 3.0 V (172,056, 575,853), 4,872 s at typical 3.6 V (164,209, 547,786), 4,527 s at fast 3.0 V (159,126, 534,041), 4,123 s at fast 3.6 V (150,768, 501,884) and 11,358 s at slow 3.0 V (198,810, 669,362), all on a loaded machine, against the 15 minutes that a converter run may take. CI therefore stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. The typical 3.3 V and slow 3.0 V runs had the previous soft-start filter, which does not enter the converter's timing. The typical 3.6 V run has the rail presets held by sources that let go at 5 ns, the others the same presets from initial conditions alone. With the previous 80 kohm rppd ground-phase timer G lasted 18.4 ns at slow and capped HS at 35% of the period, so that the first slow 3.0 V run could not carry 50 mA on rail 1 (Design notes, duty ceiling at the slow corner). With the silicided-poly timer HS conducted for 38.3% of the last 3 us at slow, 3.0 V and 50/50 mA. The loss breakdown at 50/50 mA is in the Design notes.
+The make tran rows come from this netlist at typical 3.3 V, slow 3.0 V and fast 3.6 V, solved with KLU at the tight setting (chgtol 1e-15 C, breakpoints every 0.5 ns from 8.5 to 15 ns after both clock edges, a 1 ns maximum step). The typical run took 4,849 s of one core (169,636 time points, 551,588 iterations) and the fast run 4,280 s (151,924 and 488,276), beside other runs. Of four slow runs with the clock edge at 20.00 to 20.15 ns in 0.05 ns steps, the two at 20.10 and 20.15 ns finished in 5,157 and 5,138 s (188,233 and 188,085 points, 612,939 and 612,770 iterations) with rail errors within 0.01 points of each other and efficiencies of 81.04 and 81.14%, and those at 20.00 and 20.05 ns stopped with "timestep too small", at 22.95 us as ZC parked a period and at 12.14 us while the converter was parked after the rail 1 step (`converter_timestep` in `signoff/pending`). Every run is far over the 15 minutes that a converter run may take, so CI stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. At slow 3.0 V and 50/50 mA HS conducted for 34.4% of the last 3 us against its ceiling of 48.1%. On the netlists of the second cut, solved with Sparse, all seven conditions (typical 3.0, 3.3 and 3.6 V, slow and fast 3.0 and 3.6 V) regulated, with at most 0.511% and 0.591% of rail error, 7.27 mV of ripple, 5.29 mV of cross-regulation and 2.590 to 3.291 V of gate-source voltage. The loss breakdown at 50/50 mA is in the Design notes.
 
 ![typical converter run](doc/tran_typ.png)
 
-The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run with the previous comparator DAC. The rails hold their presets at 5/5 mA until about 10 us, when rail 1 first goes hungry. From then the inductor current comes in bursts, whose peaks reach about 150 mA at light load and 210 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods. In the first, rail 2 is served last and S2 carries the current on either side of the ground phase. In the second, S1 takes rail 1 at the end of the ground phase with its gate 2.9 V above LX2, HS conducts for about 50 ns, and LX2 rises to about 1.9 V in the dead times around the ground phase while the off switches conduct in reverse.
+The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run of this netlist. After READY at 3.15 us a burst of about 180 mA lifts both rails by about 3 mV, and they then hold at 5/5 mA until about 10 us. From then the inductor current comes in bursts, whose peaks reach about 150 mA at 5/5 mA, 200 mA at 50/5 mA and 220 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods, at the end of a burst. Rail 2 is served last: S2 carries the decaying current on either side of each ground phase with its gate 2.9 V above LX2, and ZC parks the second period about 70 ns after its clock edge.
 
-Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, where G is longest, HS may conduct for 47.3% of the period, and with both rails at 50 mA VO1 rose by 2.0 mV/us from 1.79% low with HS at 42.6% (sim, full_load, rows crossing_rail1 and crossing_rail2). The sequencer bench alone, run at tt, ss and ff at -40 and 125 C with bcs and wcs passives, gave an HS ceiling of 47.3 to 49.1% and a ground phase of 6.80 ns (ff, -40 C, bcs) to 17.20 ns (ss, 125 C, wcs). Below 8 ns at ff and tt, -40 C, bcs (7.74 ns), it misses its row there (`crossing_ground_phase` in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
+Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, where G is longest, HS may conduct for 47.3% of the period, and with both rails at 50 mA VO1 rose by 2.0 mV/us from 1.79% low with HS at 42.6% (sign-off, full_load, rows crossing_rail1 and crossing_rail2). The sequencer bench alone, run at tt, ss and ff at -40 and 125 C with bcs and wcs passives, gave an HS ceiling of 47.3 to 49.1% and a ground phase of 6.80 ns (ff, -40 C, bcs) to 17.20 ns (ss, 125 C, wcs). Below 8 ns at ff and tt, -40 C, bcs (7.74 ns), it misses its row there (`crossing_ground_phase` in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
 The converter contains 612 MOS, 249 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
 
