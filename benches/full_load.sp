@@ -25,8 +25,8 @@ vens ens 0 pwl(0 0 50n 0 50.3n {vddl})
 ren ens en 50
 
 * rail presets, held through calibration and let go as run rises
-* rail 1 starts 1.79% low, where a 200-period run at ss, 125 c and 3.0 v left it with the high side at its
-* duty ceiling, so that the run shows whether the rail recovers or sinks further
+* rail 1 starts 1.79% low, so that a high side short of duty shows within the 24 periods as a rail that
+* sinks out of its 2%
 .ic v(vo1)=1.1785 v(c1)=1.1785 v(vo2)=0.9027 v(c2)=0.9027
 vpre1 pre1 0 1.1785
 vpre2 pre2 0 0.9027

@@ -183,6 +183,6 @@ The sequencer was rebuilt from inverting gates, with the two dlhq latches replac
 Turn boundary, fourth cut
 -------------------------
 
-- **Duty ceiling at the hot slow crossing.** HS conducted only in the rest of the clock-high half after G, so its duty was at most (62.5 ns - G)/125 ns. At ss, 125 C and 3.0 V with the passives at wcs, a crossing that the specification's ranges allow, the silicided-poly timer gives its longest G, 17.0 ns, which left 36.4% at the sequencer output (sequencer bench). A 200-period run there held HS at that ceiling in every period at 50/50 mA and ended 6.5 us after the second load step with VO1 1.79% low and still falling (make tran, extracted switch, 5,320 s of one core). The full_load bench holds the rails at 1.1785 and 0.9027 V through calibration with both loads at 50 mA and lets them go at RUN. VO1 then fell by 1.1 mV/us and was 2.39% low 3 us later, with HS at 37.0% and 102 mA in the inductor for 105 mA of load (1,025 s of one core, 41,461 time points). A shorter G could have taken only about 1.5 ns, since G must stay above 8 ns where the timer is fastest. Turn 1 now ends when the timer follows the clock down instead of at the falling clock edge, and turn 2, the valley latch, the surplus latch and the handover of rail 1 follow the same boundary (two gates, 245 to 249 MOS in the sequencer). The timer's delay then cancels between the two ends of turn 1, and HS may conduct for 47.3% of the period at that crossing and 47.3 to 49.1% over tt, ss and ff at -40 and 125 C with bcs and wcs passives (sequencer bench, hs_ceiling_pct). On the full_load bench at the same crossing VO1 rose by 2.0 mV/us from the release and stayed within 1.87% of target, with HS at 42.6% and 144 mA in the inductor (1,056 s of one core).
-- **Stops at the start of turn 2.** The handover of rail 1 to rail 2 at the start of turn 2 moved from the falling clock edge, where the clock source's breakpoints hold the step short, to 8.8 to 10.9 ns after it, an edge that no source schedules. With breakpoints after the rising edge only, the full_load bench at ss, 125 C, 3.0 V (rail 1 preset, trim code at midscale, 3 us) stopped with "timestep too small" at 1.971 us, 13.9 ns after a falling edge, in 1 of 4 runs with the clock edge at 20.00 to 20.15 ns, and 200-period runs stopped at 5.97 us at typical 3.3 V, 8.3 ns after a falling edge at the end of turn 1, and at 20.69 us at fast 3.6 V, in turn 1. The breakpoints every 0.5 ns from 8.5 to 15 ns are now placed after the falling edge too. With them none of the same 4 full_load runs stopped, nor the calibrated full_load run, and the 200-period runs finished at typical 3.3 V and fast 3.6 V. Of four slow 3.0 V runs with the clock edge at 20.00 to 20.15 ns, two finished and two stopped, at 22.95 us as ZC parked a period in turn 1 and at 12.14 us while the converter was parked after the rail 1 step, the two kinds of stop that the earlier netlists had shown. The runs that stopped took 6.3 and 6.5 iterations a time point, those that finished 3.2 to 3.3.
+- **Duty ceiling at the hot slow crossing.** HS conducted only in the rest of the clock-high half after G, so its duty was at most (62.5 ns - G)/125 ns. At ss, 125 C and 3.0 V with the passives at wcs, a crossing that the specification's ranges allow, the silicided-poly timer gives its longest G, 17.0 ns, which left 36.4% at the sequencer output (sequencer bench). A 200-period run there held HS at that ceiling in every period at 50/50 mA and ended 6.5 us after the second load step with VO1 1.79% low and still falling (make tran, extracted switch, 5,320 s of one core). The full_load bench holds the rails at 1.1785 and 0.9027 V through calibration with both loads at 50 mA and lets them go at RUN. VO1 then fell by 1.1 mV/us and was 2.39% low 3 us later, with HS at 37.0% and 102 mA in the inductor for 105 mA of load (1,025 s of one core, 41,461 time points). A shorter G had no room, since G is 9.8 ns at ss, -40 C, bcs and already under 8 ns at ff and tt, -40 C, bcs (``crossing_ground_phase``). Turn 1 now ends when the timer follows the clock down instead of at the falling clock edge, and turn 2, the valley latch, the surplus latch and the handover of rail 1 follow the same boundary (two gates, 245 to 249 MOS in the sequencer). The timer's delay then cancels between the two ends of turn 1, and HS may conduct for 47.3% of the period at that crossing and 47.3 to 49.1% over tt, ss and ff at -40 and 125 C with bcs and wcs passives (sequencer bench, hs_ceiling_pct). On the full_load bench at the same crossing VO1 rose by 2.0 mV/us from the release and stayed within 1.87% of target, with HS at 42.6% and 144 mA in the inductor (1,056 s of one core).
+- **Stops at the start of turn 2.** The handover of rail 1 to rail 2 at the start of turn 2 moved from the falling clock edge, where the clock source's breakpoints hold the step short, to 8.8 to 10.9 ns after it, an edge that no source schedules. With breakpoints after the rising edge only, the full_load bench at ss, 125 C, 3.0 V (rail 1 preset, trim code at midscale, 3 us) stopped with "timestep too small" at 1.971 us, 13.9 ns after a falling edge, in 1 of 4 runs with the clock edge at 20.00 to 20.15 ns, and 200-period runs stopped at 5.97 us at typical 3.3 V, 8.3 ns after a falling edge at the end of turn 1, and at 20.69 us at fast 3.6 V, in turn 1. The breakpoints every 0.5 ns from 8.5 to 15 ns are now placed after the falling edge too. With them none of the same 4 full_load runs stopped, nor the calibrated full_load run, and the 200-period runs finished at typical 3.3 V and fast 3.6 V. Of four slow 3.0 V runs with the clock edge at 20.00 to 20.15 ns, two finished and two stopped, at 22.95 us with 8 mA left in a served-last turn of rail 2, just above the 7 mA at which ZC parks the period, and at 12.14 us while the converter was parked after the rail 1 step. They resemble the stops at a ZC trip and while parked that the earlier netlists showed, and neither lies at the start of turn 2. The runs that stopped took 6.3 and 6.5 iterations a time point, those that finished 3.2 to 3.3.
 - **Operating point of the slow park start.** With the new sequencer the park start at ss, -40 C and 3.0 V failed its DC iteration as before, and the pseudo-transient fallback then failed on a singular matrix at the inner node of the ground-phase timer's silicided-poly resistor, where the previous netlist had converged. A fallback of 2 us, of 0.5 us or of 0.5 ns steps failed alike, as did the DC iteration without gmin and source stepping. The pseudo-transient alone, or with the supplies ramped over its first 100 ns or 1 us, converged. The decks now ramp the supplies over the first 100 ns of the fallback, and the park start at slow 3.0 V converged in 5 of 5 runs with the rail 1 preset moved by -0.2 to +0.2 mV. The whole park run there gives il_min -0.145 mA with the rails within 0.661% (sign-off).

@@ -54,13 +54,13 @@ Every block is simulated from its schematic with estimated wire loads, except th
 | start with 0.3 A and rails at 0.3 V, peak and highest HS start current | 350 mA, 250 mA (project rows) | 287.6 mA and 202.5 mA (fast 3.6 V); 271.7 and 129.4 mA (slow 3.0 V), 270.1 and 152.4 mA (slow 3.6 V) | sign-off, inrush | extracted switch |
 | both rails at 50 mA at ss, 125 C and 3.0 V with wcs passives, released from 1.1785 and 0.9027 V after calibration | at most 2% (project rows) | VO1 1.87% (its start), VO2 0.23%, VO1 rising by 2.0 mV/us with HS at 42.6% | sign-off, full_load | extracted switch |
 
-The make tran rows come from this netlist at typical 3.3 V, slow 3.0 V and fast 3.6 V, solved with KLU at the tight setting (chgtol 1e-15 C, breakpoints every 0.5 ns from 8.5 to 15 ns after both clock edges, a 1 ns maximum step). The typical run took 4,849 s of one core (169,636 time points, 551,588 iterations) and the fast run 4,280 s (151,924 and 488,276), beside other runs. Of four slow runs with the clock edge at 20.00 to 20.15 ns in 0.05 ns steps, the two at 20.10 and 20.15 ns finished in 5,157 and 5,138 s (188,233 and 188,085 points, 612,939 and 612,770 iterations) with rail errors within 0.01 points of each other and efficiencies of 81.04 and 81.14%, and those at 20.00 and 20.05 ns stopped with "timestep too small", at 22.95 us as ZC parked a period and at 12.14 us while the converter was parked after the rail 1 step (`converter_timestep` in `signoff/pending`). Every run is far over the 15 minutes that a converter run may take, so CI stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. At slow 3.0 V and 50/50 mA HS conducted for 34.4% of the last 3 us against its ceiling of 48.1%. On the netlists of the second cut, solved with Sparse, all seven conditions (typical 3.0, 3.3 and 3.6 V, slow and fast 3.0 and 3.6 V) regulated, with at most 0.511% and 0.591% of rail error, 7.27 mV of ripple, 5.29 mV of cross-regulation and 2.590 to 3.291 V of gate-source voltage. The loss breakdown at 50/50 mA is in the Design notes.
+The make tran rows come from this netlist at typical 3.3 V, slow 3.0 V and fast 3.6 V, solved with KLU at the tight setting (chgtol 1e-15 C, breakpoints every 0.5 ns from 8.5 to 15 ns after both clock edges, a 1 ns maximum step). The typical run took 4,849 s of one core (169,636 time points, 551,588 iterations) and the fast run 4,280 s (151,924 and 488,276), beside other runs. Of four slow runs with the clock edge at 20.00 to 20.15 ns in 0.05 ns steps, the two at 20.10 and 20.15 ns finished in 5,157 and 5,138 s (188,233 and 188,085 points, 612,939 and 612,770 iterations) with rail errors within 0.01 points of each other and efficiencies of 81.04 and 81.14%, and those at 20.00 and 20.05 ns stopped with "timestep too small", at 22.95 us with 8 mA left in a served-last turn, just above where ZC parks the period, and at 12.14 us while the converter was parked after the rail 1 step (`converter_timestep` in `signoff/pending`). Every run is far over the 15 minutes that a converter run may take, so CI stops each 200-period run after 1 minute, and the rows that only it feeds stand in `signoff/pending`. At slow 3.0 V and 50/50 mA HS conducted for 34.4% of the last 3 us against its ceiling of 48.1%. On the netlists of the second cut, solved with Sparse, all seven conditions (typical 3.0, 3.3 and 3.6 V, slow and fast 3.0 and 3.6 V) regulated, with at most 0.511% and 0.591% of rail error, 7.27 mV of ripple, 5.29 mV of cross-regulation and 2.590 to 3.291 V of gate-source voltage. The loss breakdown at 50/50 mA is in the Design notes.
 
 ![typical converter run](doc/tran_typ.png)
 
 The figure is drawn by `python3 -m scripts.plot_tran` from the typical 3.3 V make tran run of this netlist. After READY at 3.15 us a burst of about 180 mA lifts both rails by about 3 mV, and they then hold at 5/5 mA until about 10 us. From then the inductor current comes in bursts, whose peaks reach about 150 mA at 5/5 mA, 200 mA at 50/5 mA and 220 mA at 50/50 mA, with parked stretches between them. The bottom panel shows LX1, LX2, both gates and both BST nodes over the last two periods, at the end of a burst. Rail 2 is served last: S2 carries the decaying current on either side of each ground phase with its gate 2.9 V above LX2, and ZC parks the second period about 70 ns after its clock edge.
 
-Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, where G is longest, HS may conduct for 47.3% of the period, and with both rails at 50 mA VO1 rose by 2.0 mV/us from 1.79% low with HS at 42.6% (sign-off, full_load, rows crossing_rail1 and crossing_rail2). The sequencer bench alone, run at tt, ss and ff at -40 and 125 C with bcs and wcs passives, gave an HS ceiling of 47.3 to 49.1% and a ground phase of 6.80 ns (ff, -40 C, bcs) to 17.20 ns (ss, 125 C, wcs). Below 8 ns at ff and tt, -40 C, bcs (7.74 ns), it misses its row there (`crossing_ground_phase` in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
+Each block's shortest bench was also run once outside CI at three crossings of the specification's ranges: ss at -40 C with the passives at bcs, ff at 125 C and 3.0 V with the passives at wcs, and ss at 125 C and 3.0 V. Every row that holds at the locked corners held there too. Those runs were made on the netlist before the turn boundary, except the loop and sequencer benches and full_load, so the park and inrush starts have not been run at the crossings on this netlist. The worst figures were a comparator delay of 19.1 ns (ss, 125 C), a loop phase margin of 61.4 degrees (ss, bcs, 3.6 V), a trimmed offset of 1.13 mV (ff, wcs, 2 samples), a soft-start offset of 0.81 mV (ff, 125 C, wcs), and a bootstrapped gate-source voltage within its limits with the switch turning on in 4.5 ns (ss, 125 C). At ss, 125 C and 3.0 V with the passives at wcs, where G is longest, HS may conduct for 47.3% of the period, and with both rails at 50 mA VO1 rose by 2.0 mV/us from 1.79% low with HS at 42.6% (sign-off, full_load, rows crossing_rail1 and crossing_rail2). The sequencer bench alone, run at tt, ss and ff at -40 and 125 C with bcs and wcs passives, gave an HS ceiling of 47.3 to 49.1% and a ground phase of 6.80 ns (ff, -40 C, bcs) to 17.20 ns (ss, 125 C, wcs). Below 8 ns at ff and tt, -40 C, bcs (7.74 ns), it misses its row there (`crossing_ground_phase` in `signoff/pending`). The rows already open stayed open: the input-stage stress reached 4.35 V and the comparator current 56.8 uA.
 
 The converter contains 612 MOS, 249 of them in the phase sequencer, and 16 npn13G2 in the input-level detector (`python3 -m scripts.mos_count` gives the MOS by block). Before the third cut it had 634, 287 of them in the sequencer.
 
